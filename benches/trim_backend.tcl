@@ -1,0 +1,246 @@
+# ngspice back end for trim/ifpass_trim.tcl: AC runs of the whole ifpass macro
+
+namespace eval ::trim_backend {
+    variable root {}
+    variable run_dir {}
+    variable header {}
+    variable netlist {}
+
+    # One ngspice run a code and temperature covers this 0.5 MHz grid, so the coarse and
+    # fine sweeps of the trim and its verification cost a single model load.
+    variable grid_start 12.0e6
+    variable grid_stop 32.0e6
+    variable grid_points 41
+
+    variable cache
+    array set cache {}
+    variable runs 0
+}
+
+proc ::trim_backend::configure {args} {
+    foreach {name value} $args {
+        set name [string trimleft $name -]
+        if {$name ni {root run_dir header netlist}} {
+            error "trim_backend: unknown option -$name"
+        }
+        variable $name $value
+    }
+}
+
+proc ::trim_backend::Key {frequency} {
+    return [format %.0f $frequency]
+}
+
+# Header with its .temp line replaced
+proc ::trim_backend::HeaderAt {temp} {
+    variable header
+    variable run_dir
+    set path [file join $run_dir [format header_t%s.spice [TempTag $temp]]]
+    if {[file exists $path]} {
+        return $path
+    }
+    set channel [open $header]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set found 0
+    set output {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.temp\s} $line]} {
+            set line ".temp $temp"
+            set found 1
+        }
+        lappend output $line
+    }
+    if {!$found} {
+        lappend output ".temp $temp"
+    }
+    set channel [open $path w]
+    puts $channel [join $output \n]
+    close $channel
+    return $path
+}
+
+proc ::trim_backend::TempTag {temp} {
+    return [string map {- m . p} $temp]
+}
+
+# Testbench around ifpass, with the AC commands given as control lines
+proc ::trim_backend::WriteDeck {path temp code control} {
+    variable root
+    variable netlist
+
+    set lines [list "* ifpass trim testbench, code $code, $temp C"]
+    lappend lines ".include [HeaderAt $temp]"
+    lappend lines ".include $netlist"
+    lappend lines ".include [file join $root ip ifp_section.sp]"
+    lappend lines ".include [file join $root ip ifpass.sp]"
+    lappend lines {}
+
+    lappend lines "Vdd vdd 0 {vdd}"
+    lappend lines "Vsource source 0 DC 0.9 AC 1"
+    lappend lines "Rdriver source vin 200"
+    lappend lines "Vref_source vref_source 0 0.9"
+    lappend lines "Rref vref_source vref 1k"
+    lappend lines "Iref 0 iref DC 10u"
+    lappend lines "Cload vout 0 1p"
+    lappend lines "Rload vout vload 20k"
+    lappend lines "Vload vload 0 0.9"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : "0"}]
+        lappend lines "Vtrim$bit trim${bit}_source 0 $level"
+        lappend lines "Rtrim$bit trim${bit}_source trim$bit 1k"
+    }
+    lappend lines "Xfilter vdd 0 vin vout vref iref trim0 trim1 trim2 trim3 trim4 trim5 ifpass"
+    lappend lines {}
+
+    lappend lines .control
+    lappend lines "set num_threads=1"
+    lappend lines "set wr_singlescale"
+    lappend lines {*}$control
+    lappend lines quit
+    lappend lines .endc
+    lappend lines .end
+
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# One ngspice batch run. Each entry of analyses is {ac_arguments data_file}.
+proc ::trim_backend::Run {name temp code analyses} {
+    variable run_dir
+    variable runs
+
+    set control {}
+    foreach analysis $analyses {
+        lassign $analysis arguments data
+        file delete -force $data
+        lappend control "ac $arguments"
+        lappend control "let gain = vdb(vout) - vdb(source)"
+        lappend control "wrdata $data gain"
+    }
+    set deck [file join $run_dir $name.sp]
+    set log [file join $run_dir $name.log]
+    WriteDeck $deck $temp $code $control
+
+    incr runs
+    set failed [catch {exec ngspice -b -o $log $deck 2>@1} output]
+    set text {}
+    if {[file exists $log]} {
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+    }
+    set problems {}
+    foreach line [split $text\n$output \n] {
+        if {[regexp -nocase {^\s*error\y|simulation\(s\) aborted|singular matrix|doanalyses} $line]} {
+            lappend problems [string trim $line]
+        }
+    }
+    if {$failed || [llength $problems] > 0} {
+        if {[llength $problems] == 0} {
+            set problems [list "ngspice exited with an error"]
+        }
+        error "ngspice run $name failed (see $log): [join [lsort -unique $problems] {; }]"
+    }
+
+    set results {}
+    foreach analysis $analyses {
+        lappend results [ReadData [lindex $analysis 1]]
+    }
+    return $results
+}
+
+# wrdata columns: frequency, gain
+proc ::trim_backend::ReadData {path} {
+    if {![file exists $path]} {
+        error "ngspice wrote no data to $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pairs {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        lassign $fields frequency gain
+        if {[llength $fields] != 2 || ![string is double -strict $frequency]
+                || ![string is double -strict $gain] || [catch {expr {$gain > -Inf && $gain < Inf}} finite]
+                || !$finite} {
+            error "bad line in $path: \"$line\""
+        }
+        lappend pairs [expr {double($frequency)}] [expr {double($gain)}]
+    }
+    if {[llength $pairs] == 0} {
+        error "ngspice wrote an empty data file $path"
+    }
+    return $pairs
+}
+
+# Measurement callback for the trim: {*}[measurer TEMP] code frequencies
+proc ::trim_backend::measurer {temp} {
+    return [list ::trim_backend::Measure $temp]
+}
+
+proc ::trim_backend::Measure {temp code frequencies} {
+    variable cache
+    variable run_dir
+    variable grid_start
+    variable grid_stop
+    variable grid_points
+    variable runs
+
+    set missing {}
+    foreach frequency $frequencies {
+        if {![info exists cache($temp,$code,[Key $frequency])]} {
+            lappend missing $frequency
+        }
+    }
+
+    # Grid on the first visit, single points for anything off it
+    if {[llength $missing] > 0} {
+        set name [format trim_t%s_c%02d_r%d [TempTag $temp] $code $runs]
+        set analyses {}
+        set with_grid [expr {![info exists cache($temp,$code,[Key $grid_start])]}]
+        if {$with_grid} {
+            lappend analyses [list "lin $grid_points $grid_start $grid_stop" [file join $run_dir $name.grid.txt]]
+        }
+        set step [expr {($grid_stop - $grid_start) / ($grid_points - 1)}]
+        set index 0
+        foreach frequency $missing {
+            set offset [expr {($frequency - $grid_start) / $step}]
+            if {$with_grid && $frequency >= $grid_start && $frequency <= $grid_stop
+                    && abs($offset - round($offset)) < 1e-9} {
+                continue
+            }
+            lappend analyses [list "lin 1 $frequency $frequency" [file join $run_dir $name.point$index.txt]]
+            incr index
+        }
+        foreach pairs [Run $name $temp $code $analyses] {
+            foreach {frequency gain} $pairs {
+                set cache($temp,$code,[Key $frequency]) $gain
+            }
+        }
+    }
+
+    set gains {}
+    foreach frequency $frequencies {
+        set key $temp,$code,[Key $frequency]
+        if {![info exists cache($key)]} {
+            error "no ngspice result at [Key $frequency] Hz for code $code"
+        }
+        lappend gains $cache($key)
+    }
+    return $gains
+}
+
+# Dense sweep at one code: returns frequency gain pairs
+proc ::trim_backend::sweep {temp code start stop points} {
+    variable run_dir
+    set name [format final_t%s_c%02d [TempTag $temp] $code]
+    set data [file join $run_dir $name.txt]
+    return [lindex [Run $name $temp $code [list [list "lin $points $start $stop" $data]]] 0]
+}

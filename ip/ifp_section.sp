@@ -1,0 +1,21 @@
+* ifp_section: second-order bandpass, R1 into a grounded gyrator inductor
+.subckt ifp_section vdd vss in x vcm vbn vbp vcn vcp trim0 trim1 trim2 trim3 trim4 trim5
+
+* Q = R1'/R_E with R1' = R1 + R_d, same poly width as R_E so that Q tracks
+xr1 in x vss sky130_fd_pr__res_high_po w=2.85 l=27.16
+
+* C1 at x
+xc1 x vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
+
+* gyrator: ota1 integrates x onto y, ota2 returns -gm*y to x
+xota1 vdd vss x vcm y vbn vbp vcn vcp ifp_ota
+xota2 vdd vss vcm y x vbn vbp vcn vcp ifp_ota
+
+* R_z gives the y integrator a zero whose lead cancels both OTAs' excess phase at f0
+xrz y ybank sky130_fd_pr__res_generic_po w=1.6 l=2
+xc2 ybank vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
+
+* wire estimates
+cwx x vss 20f
+cwy y vss 20f
+.ends ifp_section
