@@ -1,14 +1,15 @@
-* buf_stab: level-hold loop of ifp_buf, 10 mV step on vcm
+buf_stab: level-hold loop of ifp_buf, 10 mV step on vcm
 
 .include ../ip/ifp_buf.sp
+.include ../ip/ifp_bias.sp
 
-* supplies and bias diodes
+* supplies and bias
 vsup vdd 0 {vdd}
 vmeas vdd vddbuf 0
-ibn vdd vbn 10u
-xdn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-ibp vbp 0 10u
-xdp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vrefsrc refsrc 0 0.9
+rref refsrc vref 1k
+iref vdd iref 10u
+xbias vdd 0 iref vref vcm1 vcm2 vbn vbp vcn vcp ifp_bias
 
 * vcm step after 5 us of settling
 vcmsrc vcmdrive 0 pwl(0 0.9 5u 0.9 5.001u 0.91)

@@ -16,7 +16,7 @@ iref vdd iref 10u
 
 * input: 0.9 V with a tone, through the driver's resistance
 vsig sig 0 dc 0.9 ac 1 sin(0.9 0 20e6 2u)
-rd sig vin 200
+rd sig vin 290
 
 * nominal code 26
 vt1 hi 0 {vdd}

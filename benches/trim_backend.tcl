@@ -65,8 +65,8 @@ proc ::trim_backend::TempTag {temp} {
     return [string map {- m . p} $temp]
 }
 
-# Testbench around ifpass, with the AC commands given as control lines
-proc ::trim_backend::WriteDeck {path temp code control} {
+# Testbench around ifpass, with the analyses given as control lines
+proc ::trim_backend::WriteDeck {path temp code control source} {
     variable root
     variable netlist
 
@@ -78,8 +78,8 @@ proc ::trim_backend::WriteDeck {path temp code control} {
     lappend lines {}
 
     lappend lines "Vdd vdd 0 {vdd}"
-    lappend lines "Vsource source 0 DC 0.9 AC 1"
-    lappend lines "Rdriver source vin 200"
+    lappend lines "Vsource source 0 $source"
+    lappend lines "Rdriver source vin 290"
     lappend lines "Vref_source vref_source 0 0.9"
     lappend lines "Rref vref_source vref 1k"
     lappend lines "Iref 0 iref DC 10u"
@@ -109,9 +109,6 @@ proc ::trim_backend::WriteDeck {path temp code control} {
 
 # One ngspice batch run. Each entry of analyses is {ac_arguments data_file}.
 proc ::trim_backend::Run {name temp code analyses} {
-    variable run_dir
-    variable runs
-
     set control {}
     foreach analysis $analyses {
         lassign $analysis arguments data
@@ -120,9 +117,23 @@ proc ::trim_backend::Run {name temp code analyses} {
         lappend control "let gain = vdb(vout) - vdb(source)"
         lappend control "wrdata $data gain"
     }
+    simulate $name $temp $code $control
+
+    set results {}
+    foreach analysis $analyses {
+        lappend results [ReadData [lindex $analysis 1]]
+    }
+    return $results
+}
+
+# One ngspice batch run of the testbench with these control lines
+proc ::trim_backend::simulate {name temp code control {source "DC 0.9 AC 1"}} {
+    variable run_dir
+    variable runs
+
     set deck [file join $run_dir $name.sp]
     set log [file join $run_dir $name.log]
-    WriteDeck $deck $temp $code $control
+    WriteDeck $deck $temp $code $control $source
 
     incr runs
     set failed [catch {exec ngspice -b -o $log $deck 2>@1} output]
@@ -144,12 +155,6 @@ proc ::trim_backend::Run {name temp code analyses} {
         }
         error "ngspice run $name failed (see $log): [join [lsort -unique $problems] {; }]"
     }
-
-    set results {}
-    foreach analysis $analyses {
-        lappend results [ReadData [lindex $analysis 1]]
-    }
-    return $results
 }
 
 # wrdata columns: frequency, gain
@@ -192,6 +197,12 @@ proc ::trim_backend::Measure {temp code frequencies} {
     variable grid_stop
     variable grid_points
     variable runs
+
+    # A second coarse sweep of a code is the trim's verification, so it gets a fresh run
+    set coarse [expr {[lsearch -exact -real $frequencies $grid_start] >= 0}]
+    if {$coarse && [info exists cache($temp,$code,[Key $grid_start])]} {
+        array unset cache $temp,$code,*
+    }
 
     set missing {}
     foreach frequency $frequencies {

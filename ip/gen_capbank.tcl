@@ -3,8 +3,8 @@
 
 # sizes
 set unit_side 7.84      ;# Cu = 2 fF/um2 * (w + 0.15)^2, about 0.128 pF
-set fixed_w   54.03
-set fixed_l   54.03     ;# about 5.87 pF with the edge term
+set fixed_w   54.67
+set fixed_l   54.67     ;# about 6.01 pF with the edge term
 set switch_w  2.0       ;# um of nfet_01v8 per unit, one finger per unit
 set switch_l  0.15
 set wire_unit 3e-15     ;# bottom plate and strap to substrate, per unit

@@ -9,9 +9,9 @@ xpa  da  vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=29 as=29 pd=
 xfa  da  inp sa  sa  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=16 ad=46 as=46 pd=170 ps=170
 * shunt, regular Vt so that v(da) keeps the follower out of triode at ff_hot
 * l=0.25 keeps the gate node light, which sets the local loop's bandwidth
-xsa  sa  da  vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=22 ps=22
+xsa  sa  da  vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=44 ps=44
 * output copy at 1:0.5, the two sides add to gm = 1/R_E
-xma  oa  da  vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=11 ps=11
+xma  oa  da  vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=22 ps=22
 * lvt cascode at the follower's density puts v(oa) near v(sa), so the copy sees the shunt's vds
 xoa  out vcn oa  vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=44 ps=44
 
@@ -21,8 +21,8 @@ xre  sa  sb  vss sky130_fd_pr__res_high_po w=2.85 l=5.76
 * input side b (inn)
 xpb  db  vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=1 nf=10 ad=29 as=29 pd=106 ps=106
 xfb  db  inn sb  sb  sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=16 ad=46 as=46 pd=170 ps=170
-xsb  sb  db  vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=5.8 as=5.8 pd=22 ps=22
-xmb  ob  db  vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=2.9 as=2.9 pd=11 ps=11
+xsb  sb  db  vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=44 ps=44
+xmb  ob  db  vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=5.8 as=5.8 pd=22 ps=22
 xob  pm  vcn ob  vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=44 ps=44
 
 * output mirror, cascoded

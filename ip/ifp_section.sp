@@ -12,7 +12,7 @@ xota1 vdd vss x vcm y vbn vbp vcn vcp ifp_ota
 xota2 vdd vss vcm y x vbn vbp vcn vcp ifp_ota
 
 * R_z gives the y integrator a zero whose lead cancels both OTAs' excess phase at f0
-xrz y ybank sky130_fd_pr__res_generic_po w=1.6 l=2
+xrz y ybank sky130_fd_pr__res_generic_po w=1.0 l=2
 xc2 ybank vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
 
 * wire estimates

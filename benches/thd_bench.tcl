@@ -1,0 +1,60 @@
+# ifpass thd bench for signoff: 27 C trim, then tones of 100 and 200 mVpp at f0 at the corner's temperature
+
+set root [pwd]
+source [file join $root trim ifpass_trim.tcl]
+source [file join $root benches trim_backend.tcl]
+source [file join $root benches thd_reader.tcl]
+
+proc fail {message} {
+    puts stderr "thd bench: $message"
+    exit 1
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+        fail "$name is not set"
+    }
+    return $::env($name)
+}
+
+set run_dir [environment SIGNOFF_DIR]
+set corner_temp [environment SIGNOFF_TEMP]
+::trim_backend::configure -root $root -run_dir $run_dir -header [environment SIGNOFF_HEADER]\
+    -netlist [environment SIGNOFF_NETLIST]
+cd $run_dir
+
+# The tone goes where the product runs: at the code of a 27 C trim, and at f0 of the corner
+if {[catch {dict get [::ifpass_trim::trim [::trim_backend::measurer 27]] code} code]} {
+    fail "trim: $code"
+}
+if {[catch {::ifpass_trim::measure_f0 [::trim_backend::measurer $corner_temp] $code} f0]} {
+    fail "f0 at $corner_temp C: $f0"
+}
+
+# Two tones, 20 periods analysed after 2 us of settling
+set period [expr {1.0/$f0}]
+set stop [expr {2.0e-6 + 20*$period}]
+set control {}
+foreach amplitude {0.05 0.1} name {tone100 tone200} {
+    lappend control "alter @vsource\[sin\] = \[ 0.9 $amplitude $f0 \]"
+    lappend control "tran 0.1n $stop 0 0.1n"
+    lappend control "wrdata [file join $run_dir $name.txt] v(vout)"
+}
+if {[catch {::trim_backend::simulate thd $corner_temp $code $control "DC 0.9 AC 1 SIN(0.9 0 $f0)"} message]} {
+    fail $message
+}
+
+# Fourier analysis of the output
+foreach name {tone100 tone200} suffix {{} 200} {
+    if {[catch {::thd_reader::analyse [file join $run_dir $name.txt] $f0 $stop 20} result]} {
+        fail $result
+    }
+    foreach figure {thd hd2 hd3} {
+        set value [dict get $result ${figure}_dbc]
+        set figure_name [expr {$suffix eq {} ? "${figure}_dbc" : "${figure}${suffix}_dbc"}]
+        puts [format "%s = %.3f" $figure_name $value]
+    }
+    puts [format "vout%s_mvpp = %.3f" $suffix [expr {2000*[dict get $result amplitude]}]]
+}
+puts "code = $code"
+puts [format "f0_mhz = %.4f" [expr {$f0/1e6}]]
