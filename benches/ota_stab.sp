@@ -25,6 +25,11 @@ xdut vdd 0 inp vcm out vbn vbp vcn vcp ifp_ota
 vout out vcm 0
 cout out 0 0.2p
 
+* a second OTA for its noise, into a noiseless 1 kOhm so that the load adds nothing
+vnoise vcmn vcm 0 ac 0
+xnoisy vdd 0 vcmn vcm outn vbn vbp vcn vcp ifp_ota
+rnoise outn vcm 1k noisy=0
+
 * R_E alone, for gm*R_E at this corner
 vre retop 0 1
 xre retop 0 0 sky130_fd_pr__res_high_po w=2.85 l=5.76
@@ -65,12 +70,21 @@ let gm_re = gm1*op1.re
 let phase20_deg = phase20
 print gm_re phase20_deg
 
+* noise factor: the OTA's output noise near 20 MHz over the part that R_E makes
+noise v(outn) vnoise lin 5 19.8e6 20.2e6 1
+setplot noise2
+let re_noise = onoise_total_r.xnoisy.xre.rbody^2 + onoise_total_r.xnoisy.xre.rhead^2
+let xi = onoise_total^2/re_noise
+print xi
+
 * output current step
 tran 0.01n 60n
 meas tran ibefore avg i(vout) from=15n to=19.9n
 meas tran iafter avg i(vout) from=50n to=60n
 meas tran ipeak max i(vout) from=20n to=50n
-let overshoot_pct = 100*(ipeak - iafter)/(iafter - ibefore)
+* a response that never passes its final value has no overshoot
+let excess = ipeak - iafter
+let overshoot_pct = 100*(excess + abs(excess))/2/(iafter - ibefore)
 print overshoot_pct
 .endc
 .end

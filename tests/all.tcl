@@ -27,5 +27,8 @@ foreach file $files {
 set passed $::tcltest::numTests(Passed)
 set failed [expr {$::tcltest::numTests(Failed) + $broken}]
 ::tcltest::cleanupTests
+if {$failed > 0} {
+    puts "test cases failed: $failed of [expr {$passed + $failed}]"
+}
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0 || $passed == 0}]

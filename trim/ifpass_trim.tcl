@@ -1,10 +1,4 @@
-# Production trim of the ifpass centre frequency (tclsh 8.6)
-#
-# We find f0 at the nominal code, measure a second code at least eight codes away on the side
-# of the error, and take the slope of 1/f0 against code from the two. The slope predicts the
-# code for 20.0 MHz, and the best of that code and its neighbours is verified with a fresh
-# sweep. Measurements go through a command prefix, called as {*}$measure $code $frequencies_hz
-# and returning gains in dB, so the same procedure drives a tester or ngspice.
+# Production trim of the ifpass centre frequency against a measurement callback
 
 package require Tcl 8.6
 

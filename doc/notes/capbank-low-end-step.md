@@ -2,6 +2,10 @@
 
 In a gm-C section f0 is proportional to 1/C, so one code step moves f0 by Cu over the whole node capacitance (bank plus about 0.6 pF of OTA and wiring load). The step is largest at low codes, where the node is smallest. The unit is 0.128 pF drawn (7.84 um square), and the fixed MIM is 5.87 pF (54.03 um square). With the off units' residue the bank is 9.35 pF at code 26, which puts f0 at 20.00 MHz with R_E = 0.8 kOhm.
 
+## Later change
+
+The whole filter carries less parasitic capacitance than the 0.6 pF assumed, so the fixed MIM was resized to 6.01 pF (54.67 um square) to put code 26 at 20.0 MHz (see filter-f0-nominal.md). The figures below are from the first size, 5.87 pF, and were not rerun. The larger node makes every step slightly smaller (by about 1.5 %).
+
 ## Open point
 
 The step stays below 1.65 % of f0 only from code 6 up at tt, and from code 7 up with res and cap high. At code 4 it is 1.67 % at tt and 1.73 % at ss with res and cap high (27 C). At the code that the high corner actually needs (9) it is 1.60 %.
