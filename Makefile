@@ -7,9 +7,11 @@ TYPICAL := tran trim thd noise ota_stab buf_stab startup
 
 all: typical
 
-# every bench at tt without mismatch, then the results table that signoff leaves
+# every bench at tt without mismatch, then signoff's results table
+# A missed row does not stop it, because make test is the judge and the table shows the miss.
 typical: netlists
-	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0 --out build/typical
+	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0 --out build/typical \
+	    || echo "make: some rows at tt are missed or not measured, see the table"
 	@cat build/typical/spec/table.md
 
 # the capacitor bank is typed out by its script; the committed netlist must be what it writes

@@ -42,7 +42,7 @@ Findings R1 to R10 are from the first review, C1 to C4 from the second.
      - Shunt and copies sized for headroom first, nfet_01v8 at l=1.
      - ota_stab prints headroom_mv over a 100 mVpp input, held by the own row ota_headroom
        (at least 50 mV): 96 mV at ss_cold, 78 mV at ff_hot. ota_stab prints the noise factor
-       xi: 12 at tt against 5 in the plan. The noise row misses (271 uV) and is listed.
+       xi: 12 at tt against a budget of 5. The noise row misses (271 uV) and is listed.
        thd is met at every corner (-40.8 dBc at ff_hot).
    * - R4
      - pfet_01v8's threshold puts the buffer's gate below vss and the PMOS diodes too low for the
