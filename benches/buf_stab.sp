@@ -46,7 +46,6 @@ let amp_headroom_mv = 1000*(rgate_v-0.15)
 let vout_err_mv = 1000*(vout_avg-vcm_avg)
 let i_buf_ua = 1e6*ibuf
 echo "overshoot_pct = $&overshoot_pct"
-echo "gate_v = $&gate_v"
 echo "amp_headroom_mv = $&amp_headroom_mv"
 echo "vout_err_mv = $&vout_err_mv"
 echo "i_buf_ua = $&i_buf_ua"

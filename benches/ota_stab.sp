@@ -44,20 +44,24 @@ print out_op_mv iout_op_ua
 
 * headroom over the 100 mVpp input range: vds beyond vdsat of each saturated device
 dc vstep -0.05 0.05 0.01
-let hfa = vecmin(@m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let hfb = vecmin(@m.xdut.xfb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let hsa = vecmin(@m.xdut.xsa.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsa.msky130_fd_pr__nfet_01v8[vdsat])
-let hsb = vecmin(@m.xdut.xsb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsb.msky130_fd_pr__nfet_01v8[vdsat])
-let hma = vecmin(@m.xdut.xma.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xma.msky130_fd_pr__nfet_01v8[vdsat])
-let hmb = vecmin(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmb.msky130_fd_pr__nfet_01v8[vdsat])
-let hpa = vecmin(@m.xdut.xpa.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let hpb = vecmin(@m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let hpm = vecmin(@m.xdut.xpm2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let worst = hfa
-foreach dev hfb hsa hsb hma hmb hpa hpb hpm
-  let worst = (worst + $dev - abs(worst - $dev))/2
-end
-let headroom_mv = 1000*worst
+* every device's margin is printed under one name, and the row holds each of them
+let headroom_mv = 1000*vecmin(@m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xfb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xsa.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsa.msky130_fd_pr__nfet_01v8[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xsb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsb.msky130_fd_pr__nfet_01v8[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xma.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xma.msky130_fd_pr__nfet_01v8[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmb.msky130_fd_pr__nfet_01v8[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xpa.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xpm2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 print headroom_mv
 
 * gm*R_E at 1 MHz and the excess phase at 20 MHz

@@ -10,17 +10,10 @@ proc fail {message} {
     exit 1
 }
 
-proc environment {name} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-        fail "$name is not set"
-    }
-    return $::env($name)
+if {[catch {::trim_backend::configure_from_environment $root} corner_temp]} {
+    fail $corner_temp
 }
-
-set run_dir [environment SIGNOFF_DIR]
-set corner_temp [environment SIGNOFF_TEMP]
-::trim_backend::configure -root $root -run_dir $run_dir -header [environment SIGNOFF_HEADER]\
-    -netlist [environment SIGNOFF_NETLIST]
+set run_dir $::env(SIGNOFF_DIR)
 cd $run_dir
 
 # The tone goes where the product runs: at the code of a 27 C trim, and at f0 of the corner

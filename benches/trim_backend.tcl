@@ -27,6 +27,17 @@ proc ::trim_backend::configure {args} {
     }
 }
 
+# Settings from signoff's environment for a command bench; returns the corner's temperature
+proc ::trim_backend::configure_from_environment {root} {
+    foreach name {SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists ::env($name)] || $::env($name) eq {}} {
+            error "$name is not set"
+        }
+    }
+    configure -root $root -run_dir $::env(SIGNOFF_DIR) -header $::env(SIGNOFF_HEADER) -netlist $::env(SIGNOFF_NETLIST)
+    return $::env(SIGNOFF_TEMP)
+}
+
 proc ::trim_backend::Key {frequency} {
     return [format %.0f $frequency]
 }

@@ -55,17 +55,17 @@ make         # every bench at tt without mismatch, then the results table
 make test    # regenerates the bank netlist, runs signoff run on signoff/ifpass.toml, then the Tcl tests
 ```
 
-`make test-trim` and `make test-thd` run the trim procedure's and the THD reader's tests alone. `make corners` runs every bench at every corner with mismatch and copies the table to runs/corners.md.
+`make test-tcl` runs the Tcl tests alone: the trim procedure, the THD reader and the response reader of the trim bench. `make test-trim` and `make test-thd` run one set each. `make corners` runs every bench at every corner with mismatch and copies the table to runs/corners.md.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | one subcircuit a file; ifp_capbank.sp is written by ip/gen_capbank.tcl |
-| benches/ | ngspice decks, the trim and THD command benches, the THD reader |
+| benches/ | ngspice decks, the trim and THD command benches with their ngspice back end, the THD and response readers |
 | trim/ | the production trim procedure (Tcl) |
 | signoff/ | ifpass.toml, the locked ifpass.limits.toml, pending |
-| tests/ | Tcl tests (trim, thd), their inputs in cases/, planted faults in faults/ |
+| tests/ | Tcl tests (trim, thd, response), their inputs in cases/, planted faults in faults/ |
 | doc/ | design review table, design notes |
 
 ## Trim procedure
