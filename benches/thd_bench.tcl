@@ -5,23 +5,14 @@ source [file join $root trim ifpass_trim.tcl]
 source [file join $root benches trim_backend.tcl]
 source [file join $root benches thd_reader.tcl]
 
-proc fail {message} {
-    puts stderr "thd bench: $message"
-    exit 1
-}
-
-if {[catch {::trim_backend::configure_from_environment $root} corner_temp]} {
-    fail $corner_temp
-}
-set run_dir $::env(SIGNOFF_DIR)
-cd $run_dir
+set corner_temp [::trim_backend::start "thd bench" $root]
 
 # The tone goes where the product runs: at the code of a 27 C trim, and at f0 of the corner
 if {[catch {dict get [::ifpass_trim::trim [::trim_backend::measurer 27]] code} code]} {
-    fail "trim: $code"
+    ::trim_backend::fail "trim: $code"
 }
 if {[catch {::ifpass_trim::measure_f0 [::trim_backend::measurer $corner_temp] $code} f0]} {
-    fail "f0 at $corner_temp C: $f0"
+    ::trim_backend::fail "f0 at $corner_temp C: $f0"
 }
 
 # Two tones, 20 periods analysed after 2 us of settling
@@ -31,16 +22,16 @@ set control {}
 foreach amplitude {0.05 0.1} name {tone100 tone200} {
     lappend control "alter @vsource\[sin\] = \[ 0.9 $amplitude $f0 \]"
     lappend control "tran 0.1n $stop 0 0.1n"
-    lappend control "wrdata [file join $run_dir $name.txt] v(vout)"
+    lappend control "wrdata [file join [pwd] $name.txt] v(vout)"
 }
 if {[catch {::trim_backend::simulate thd $corner_temp $code $control "DC 0.9 AC 1 SIN(0.9 0 $f0)"} message]} {
-    fail $message
+    ::trim_backend::fail $message
 }
 
 # Fourier analysis of the output
 foreach name {tone100 tone200} suffix {{} 200} {
-    if {[catch {::thd_reader::analyse [file join $run_dir $name.txt] $f0 $stop 20} result]} {
-        fail $result
+    if {[catch {::thd_reader::analyse [file join [pwd] $name.txt] $f0 $stop 20} result]} {
+        ::trim_backend::fail $result
     }
     foreach figure {thd hd2 hd3} {
         set value [dict get $result ${figure}_dbc]

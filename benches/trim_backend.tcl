@@ -15,6 +15,7 @@ namespace eval ::trim_backend {
     variable cache
     array set cache {}
     variable runs 0
+    variable bench_name {command bench}
 }
 
 proc ::trim_backend::configure {args} {
@@ -27,15 +28,25 @@ proc ::trim_backend::configure {args} {
     }
 }
 
-# Settings from signoff's environment for a command bench; returns the corner's temperature
-proc ::trim_backend::configure_from_environment {root} {
+# A command bench's start: settings from signoff's environment, and its run folder as the
+# working folder. Returns the corner's temperature.
+proc ::trim_backend::start {bench root} {
+    variable bench_name $bench
     foreach name {SIGNOFF_DIR SIGNOFF_TEMP SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || $::env($name) eq {}} {
-            error "$name is not set"
+            fail "$name is not set"
         }
     }
     configure -root $root -run_dir $::env(SIGNOFF_DIR) -header $::env(SIGNOFF_HEADER) -netlist $::env(SIGNOFF_NETLIST)
+    cd $::env(SIGNOFF_DIR)
     return $::env(SIGNOFF_TEMP)
+}
+
+# Ends a command bench with its message and a non-zero status, so signoff sees the failure
+proc ::trim_backend::fail {message} {
+    variable bench_name
+    puts stderr "$bench_name: $message"
+    exit 1
 }
 
 proc ::trim_backend::Key {frequency} {

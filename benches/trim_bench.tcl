@@ -5,19 +5,11 @@ source [file join $root trim ifpass_trim.tcl]
 source [file join $root benches trim_backend.tcl]
 source [file join $root benches response.tcl]
 
-proc fail {message} {
-    puts stderr "trim bench: $message"
-    exit 1
-}
-
-if {[catch {::trim_backend::configure_from_environment $root} corner_temp]} {
-    fail $corner_temp
-}
-cd $::env(SIGNOFF_DIR)
+set corner_temp [::trim_backend::start "trim bench" $root]
 
 # Trim at 27 C
 if {[catch {::ifpass_trim::trim [::trim_backend::measurer 27]} result]} {
-    fail $result
+    ::trim_backend::fail $result
 }
 set code [dict get $result code]
 set f0_trim [dict get $result f0_hz]
@@ -27,7 +19,7 @@ puts stderr "trim bench: codes measured [dict get $result codes]"
 if {[catch {
     set response [::response::figures [::trim_backend::sweep $corner_temp $code 5.0e6 40.0e6 3501] 10.0e6]
 } message]} {
-    fail "response at $corner_temp C: $message"
+    ::trim_backend::fail "response at $corner_temp C: $message"
 }
 set gain_db [dict get $response gain_db]
 set bandwidth [dict get $response bw_hz]
@@ -37,7 +29,7 @@ set rejection [dict get $response rejection_db]
 set drifts {}
 foreach temp {-20 85} {
     if {[catch {::ifpass_trim::measure_f0 [::trim_backend::measurer $temp] $code} f0]} {
-        fail "f0 at $temp C: $f0"
+        ::trim_backend::fail "f0 at $temp C: $f0"
     }
     lappend drifts [expr {100.0 * ($f0 / $f0_trim - 1.0)}]
 }
