@@ -22,7 +22,7 @@ vref ref 0 0.9
 rload out ref 20k
 cload out 0 1p
 
-xbuf vddbuf 0 in out vcm vbn vbp ifp_buf
+xbuf vddbuf 0 in out vcm vbp ifp_buf
 
 .control
 set num_threads=1

@@ -21,13 +21,13 @@ rdrive drive inp 50
 
 * The output goes back to vcm through a 0 V source, because with only its capacitive
 * load a few uA of offset would take it to a rail. The source reads the output current.
-xdut vdd 0 inp vcm out vbn vbp vcn vcp ifp_ota
+xdut vdd 0 inp vcm out vbp vcn vcp ifp_ota
 vout out vcm 0
 cout out 0 0.2p
 
 * a second OTA for its noise, into a noiseless 1 kOhm so that the load adds nothing
 vnoise vcmn vcm 0 ac 0
-xnoisy vdd 0 vcmn vcm outn vbn vbp vcn vcp ifp_ota
+xnoisy vdd 0 vcmn vcm outn vbp vcn vcp ifp_ota
 rnoise outn vcm 1k noisy=0
 
 * R_E alone, for gm*R_E at this corner

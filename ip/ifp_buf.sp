@@ -1,8 +1,7 @@
 * ifp_buf: PMOS source follower, output level held at vcm by a replica loop
-.subckt ifp_buf vdd vss in out vcm vbn vbp
+.subckt ifp_buf vdd vss in out vcm vbp
 
 * vbp filter
-* vbn is not used here, every current in the buffer comes from a PMOS source.
 * Roughly 537k with the 5.1 pF plate and 1.2 pF of gates, a corner near 50 kHz (under 70 kHz with res
 * and cap low). Bias-line noise reaches out unattenuated, so the filter sits inside the buffer.
 xrbp vbp pbias vss sky130_fd_pr__res_high_po w=0.35 l=538

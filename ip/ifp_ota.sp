@@ -1,5 +1,5 @@
 * ifp_ota: linear OTA, flipped-voltage-follower inputs, gm = 1/R_E
-.subckt ifp_ota vdd vss inp inn out vbn vbp vcn vcp
+.subckt ifp_ota vdd vss inp inn out vbp vcn vcp
 
 * input side a (inp)
 * 25 units of vbp, 250 uA
