@@ -5,11 +5,11 @@
 xbias vdd vss iref vref vcm1 vcm2 vbn vbp vcn vcp ifp_bias
 
 * section 1
-xsec1 vdd vss vin x1 y1 vcm1 vbp vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 ifp_section
+xsec1 vdd vss vin x1 y1 vcm1 vbn vbp vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 ifp_section
 xbuf1 vdd vss x1 b1 vcm1 vbp ifp_buf
 
 * section 2
-xsec2 vdd vss b1 x2 y2 vcm2 vbp vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 ifp_section
+xsec2 vdd vss b1 x2 y2 vcm2 vbn vbp vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 ifp_section
 xbuf2 vdd vss x2 vout vcm2 vbp ifp_buf
 
 * wire estimates
