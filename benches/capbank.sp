@@ -5,7 +5,7 @@
 .subckt bank_at_code drive vss p0 p1 p2 p3 p4 p5
 rdrive drive sense 1
 vsense sense top 0
-xbank top vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
+xbank top vss vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
 rtrim0 p0 trim0 1k
 rtrim1 p1 trim1 1k
 rtrim2 p2 trim2 1k
