@@ -7,7 +7,6 @@ set fixed_w   54.67
 set fixed_l   54.67     ;# about 6.01 pF with the edge term
 set switch_w  2.0       ;# um of nfet_01v8 per unit, one finger per unit
 set switch_l  0.15
-set wire_unit 3e-15     ;# bottom plate and strap to substrate, per unit
 set diff_l    0.29      ;# source/drain stripe length
 
 proc fmt {value} { return [format %.4g $value] }
@@ -45,8 +44,6 @@ for {set bit 0} {$bit < 6} {incr bit} {
     puts $fh "* $switch_w um a unit keeps wC*R_on below 0.01 at 20 MHz at ss_cold with a 1.62 V gate"
     puts $fh "xswitch$bit $node trim$bit bot vss sky130_fd_pr__nfet_01v8 w=[fmt $width] l=$switch_l nf=$nf\
 ad=$ad as=$as pd=$pd ps=$ps"
-    puts $fh "* wire estimate, bottom plates and strap"
-    puts $fh "cwire$bit $node vss [fmt [expr {$wire_unit * $units}]]"
 }
 
 puts $fh ""

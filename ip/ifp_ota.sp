@@ -33,12 +33,4 @@ xpm1 pd1 pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=0.35 nf=5 ad=5.1 as=5.
 xpm2 pd2 pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=17.5 l=0.35 nf=5 ad=5.1 as=5.1 pd=20 ps=20
 xpc2 out vcp pd2 vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.5 nf=5 ad=14.5 as=14.5 pd=53 ps=53
 
-* wire estimates
-cw1 sa  vss 10f
-cw2 sb  vss 10f
-cw3 da  vss 5f
-cw4 db  vss 5f
-cw5 out vss 10f
-cw6 inp vss 5f
-cw7 inn vss 5f
 .ends ifp_ota

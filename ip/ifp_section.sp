@@ -21,7 +21,4 @@ xc2 y ybot vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
 * and so the OTAs' excess phase, over process and temperature. Its zero cancels the lag of both OTAs.
 xrz ybot vbn vss vss sky130_fd_pr__nfet_01v8 w=260 l=0.5 nf=20 ad=37.7 as=37.7 pd=280 ps=280
 
-* wire estimates
-cwx x vss 20f
-cwy y vss 20f
 .ends ifp_section
