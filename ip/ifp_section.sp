@@ -19,6 +19,8 @@ xc2 y ybot vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
 * R_z is a triode nfet_01v8 from the bank's return to vss, gated by vbn, the gate voltage of
 * an nfet_01v8 at about the shunts' current density. Its resistance follows 1/gm of the shunts,
 * and so the OTAs' excess phase, over process and temperature. Its zero cancels the lag of both OTAs.
-xrz ybot vbn vss vss sky130_fd_pr__nfet_01v8 w=260 l=0.5 nf=20 ad=37.7 as=37.7 pd=280 ps=280
+* w=120 puts the gain after trim near -1.5 dB at tt. A wider device raises the gain, and HD2 with the
+* larger swing at x, so the THD margin at ss_hot sets the upper end.
+xrz ybot vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=20 ad=34.8 as=34.8 pd=140 ps=140
 
 .ends ifp_section
