@@ -1,0 +1,48 @@
+ota_op: headroom of every saturated OTA device over a 100 mVpp input
+.include ../ip/ifp_ota.sp
+.include ../ip/ifp_bias.sp
+
+.param vdd=1.8
+
+* supply and bias
+vdd vdd 0 {vdd}
+vrefsrc refsrc 0 0.9
+rref refsrc vref 1k
+iref vdd iref 10u
+xbias vdd 0 iref vref vcm1 vcm2 vbn vbp vcn vcp ifp_bias
+vcm vcm 0 0.9
+
+* The schematic OTA, because the drawn one's devices are renumbered in its extraction and
+* their vdsat cannot be probed. Wire loads do not move a DC operating point.
+vstep drive vcm dc 0
+rdrive drive inp 50
+xdut vdd 0 inp vcm out vbp vcn vcp ifp_ota
+vout out vcm 0
+
+.control
+set num_threads=1
+op
+* headroom over the 100 mVpp input range: vds beyond vdsat of each saturated device
+dc vstep -0.05 0.05 0.01
+* every device's margin is printed under one name, and the row holds each of them
+let headroom_mv = 1000*vecmin(@m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xfb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xsa.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsa.msky130_fd_pr__nfet_01v8[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xsb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsb.msky130_fd_pr__nfet_01v8[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xma.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xma.msky130_fd_pr__nfet_01v8[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmb.msky130_fd_pr__nfet_01v8[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xpa.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xpm2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+print headroom_mv
+
+.endc
+.end
