@@ -1,10 +1,26 @@
-# Filter: excess phase against the R_z lead over corners
+# Filter: excess phase against the lead over corners
 
 ## What we saw
-In the first signoff run the gain at f0 after trim was +1.16 dB at ff_hot (limit +1 dB), and the transient gain before trim (row function) was +7.0 dB at ff_hot and -4.6 dB at ss_cold. At tt both sit near -1.3 dB.
+In the first signoff run the gain at f0 after trim was +1.16 dB at ff_hot (limit +1 dB), and the transient gain before trim (row function) was +7.0 dB at ff_hot and -4.6 dB at ss_cold. At tt both sat near -1.3 dB.
 
 ## Cause
-Each OTA lags 3.2 deg (ss_cold) to 4.6 deg (ff_hot) at 20 MHz, and both lags of a section add. R_z puts a lead of atan(w C R_z) at node y, about 7.1 deg at tt, which follows the poly and MIM corners instead. Each uncancelled degree lifts a section's gain by about 1.4 dB. Before trim it is worse, because f0 itself moves from 16 MHz (ss) to 25 MHz (ff_hot) at code 26, and the lag and lead grow with f0 at different rates.
+Each OTA lags 3.2 deg (ss_cold) to 4.7 deg (ff_hot, ss_hot_lowrc) at 20 MHz, and both lags of a section add. The loop's speed is set by the shunt's gate node (about 0.34 pF of l=1 gates at 2.2 mS), and the PMOS mirror adds about 2 deg at 25 MHz to side b. Each uncancelled degree lifts a section's gain by about 1.4 dB.
+
+A lead in series with the bank at y gives atan(w C R_z). At the filter's own f0 (w = 1/(R_E C)) that is atan(R_z/R_E), whatever the bank, while the lag at the filter's own f0 grows with f0. Before trim the passives alone move f0 from about 15 MHz (ss_hot) to 25.5 MHz (ss_hot_lowrc and ff_hot), so no lead in series with the bank can follow the lag across the passive corners. After trim f0 is 20.0 MHz everywhere, and the lead only has to follow the transistors.
+
+## Attempts
+Figures from `signoff sim signoff/ifpass.toml tran` (function, before trim) and `trim` (gain after trim) at the five locked corners, on the schematic.
+
+| # | Change | function, dB | gain after trim, dB |
+|---|---|---|---|
+| 1 | R_z of res_generic_po, about 100 Ohm (first landing) | -4.6 (ss_cold) to +7.0 (ff_hot) | -1.3 (tt) to +1.16 (ff_hot) |
+| 2 | R_z as a triode nfet_01v8 w=120 l=0.5 on vbn at the y bank's return, OTA unchanged | -3.69 (ss_hot) to +3.41 (ff_hot), +1.34 at ss_hot_lowrc | -3.09 (ss_hot_lowrc) to -0.94 (ss_cold) |
+| 3 | faster OTA: shunts w=30 l=0.5, copies w=15 l=0.5, followers w=100, PMOS sources w=50 l=0.5, with the triode R_z (w=400 l=1) | -4.16 (ss_hot) to +0.05 (ff_hot), power 9.89 mW at tt | not run |
+| 3b | as 3 with the PMOS sources back at w=100 l=1, triode R_z w=300 l=0.5 | -1.65 (ss_hot) to +6.58 (ff_hot) | -0.61 (ss_hot_lowrc) to +1.51 (ff_hot) |
+
+Attempt 2 is kept. The triode R_z is gated by vbn, the gate voltage of an nfet_01v8 at about the shunts' current density, so its resistance follows 1/gm of the shunts over process and temperature. That closes the gain row at every corner, with 0.9 dB to the lower limit at ss_hot_lowrc, and halves the spread before trim.
+
+Attempt 3 shows where the speed came from. Shorter shunts and copies took the lag at 20 MHz down to 1.3 to 1.8 deg, but most of the gain was the PMOS sources at l=0.5, whose current rose to about 370 uA a side because the vbp diode is l=1. With the sources back at 250 uA (3b) the lag was 1.9 to 3.15 deg and the spread before trim was wider than in attempt 2, while the noise factor rose from 12 to 15 to 24 (ota-noise.md). Faster local loops at fixed current cost noise, and the noise row is already missed.
 
 ## Status
-Open, listed in signoff/pending. A faster local loop (a lighter gate node at the shunt) shrinks the part that must be cancelled, and so the spread. That trades directly against the noise fix in ota-noise.md, so both are taken up with the corners.
+The gain row is met. The function row is missed at ff_hot and ss_hot_lowrc, by up to 2.4 dB, and stays in signoff/pending with its best figure. Getting it means a lag at or under 1 deg at 25 MHz with the noise kept, which this topology did not give in three attempts. The residual is set by the passives' spread of f0 before trim, not by the transistors.

@@ -4,7 +4,19 @@
 The first whole-filter noise run gave 426 uV input-referred at tt against the specification's 250 uV. The per-device table of the .noise run showed the 1:0.5 output copies and the shunts on top, and flicker noise alone made 241 uV of the 319 uV at the output.
 
 ## Cause
-The shunts (w=20 l=0.25) and copies (w=10 l=0.25) were kept short so that their shared gate node stayed light and the local loop fast. Their gate area was 2.5 to 5 um2, so flicker noise reached well into the 1 to 40 MHz band. Their channel noise is also large, because the copies pass their own noise current to the output one for one and carry half the signal's bias current.
+The shunts and copies pass their own noise current to the output at a gain of 0.5 and 1, and carry 250 and 125 uA. Under the headroom rule (the follower's source near 0.3 V at ss_cold, Vdsat of the shunt at most about 0.2 V) their gm per ampere cannot be made small, so the OTA's noise factor (input noise over R_E's own) stays near 12. Their gate node is also the local loop's speed, so a lower-noise, longer device is a slower one (filter-excess-phase.md). With 10 pF a node, 1.5 (kT/C)(1 + 2 xi Q) over the gain squared gives about 270 uV for xi = 12.
 
-## Fix, and what is still open
-Both now have l=1 at four times the gate area. The input-referred noise dropped to 271 uV at tt, with 99 uV of flicker at the output. The price is a slower gate node, so the excess phase of gm at 20 MHz rose from 2.0 to 3.7 deg at tt, which R_z now cancels. The row stays open. The OTA's noise factor in ota_stab is 12 (input noise over R_E's own), against a budget of 5, because the channel noise of the copies and shunts is set by their gm at 125 and 250 uA.
+## Attempts
+Figures from `signoff sim signoff/ifpass.toml noise --corner tt` on the schematic, and xi from ota_stab at tt.
+
+| # | Change | vn_in_uv at tt | xi |
+|---|---|---|---|
+| 1 | shunts and copies from l=0.25 to l=1 at four times the gate area (first landing) | 426 to 271 | 12 |
+| 2 | shunts w=30 l=0.5, copies w=15 l=0.5, followers w=100, for speed | 280.6 | 15 to 24 over the corners |
+| 3 | one output path: side a copied 1:1, a cascoded PMOS source of I_B in place of the mirror | not run on the filter | 17.5 at l=1, 21.5 at l=0.5 (one OTA) |
+| kept | attempt 1, with the triode R_z of the section | 274.4 | 11.5 |
+
+Attempt 3 removes the mirror from half the signal but puts side a's shunt and PMOS source at a gain of 1 instead of two at 0.5, which doubles their share of the noise power.
+
+## Status
+The row stays in signoff/pending with its best figure (274.4 uV at tt with the kept design). Two ways out were not tried here, because both change blocks that are being drawn: degeneration resistors under the copies and PMOS sources, which lowers their noise current where the headroom allows it (the PMOS sources have about 0.8 V), and more capacitance at a lower R_E, where 15 pF a node would give about 225 uV but needs about 2.7 mW more and misses the power row.
