@@ -42,8 +42,11 @@ op
 ac lin 801 10e6 30e6
 meas ac gpk max vdb(vout)
 let gain_f0 = 10^(gpk/20)
+let gain_f0_db = gpk
+print gain_f0_db
 
-* output noise, integrated; the per-device table shows where it comes from
+* output noise, integrated
+* The per-device table below also feeds benches/noise_flicker.tcl, which sums its 1/f terms.
 noise v(vout) vsig lin 391 1e6 40e6 1
 setplot noise2
 let vn_out_uv = 1e6*onoise_total

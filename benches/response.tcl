@@ -1,6 +1,41 @@
-# Gain at f0, -3 dB bandwidth and rejection of a swept response, for the trim bench
+# Centre frequency, gain at f0, -3 dB bandwidth and rejection of a swept response
 
 namespace eval ::response {}
+
+# Sweep from an ngspice wrdata file: one frequency and one gain in dB a line, in the file's order.
+# A single line is a sweep too, because the trim back end measures off-grid points one at a time.
+proc ::response::read_file {path} {
+    if {![file readable $path]} {
+        error "response: no sweep file $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set pairs {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $fields] != 2} {
+            error "response: line $number of $path is not a frequency and a gain: \"$line\""
+        }
+        foreach value $fields {
+            if {![string is double -strict $value] || [catch {expr {$value > -Inf && $value < Inf}} finite]
+                    || !$finite} {
+                error "response: '$value' on line $number of $path is not a finite number"
+            }
+            lappend pairs [expr {double($value)}]
+        }
+    }
+    if {[llength $pairs] == 0} {
+        error "response: empty sweep file $path"
+    }
+    return $pairs
+}
 
 # Frequency and gain pairs, checked and in ascending frequency
 proc ::response::checked {pairs} {
@@ -58,8 +93,9 @@ proc ::response::crossing {pairs peak_index level direction} {
     }
 }
 
-# Peak gain (parabola through the highest point and its neighbours), bandwidth and rejection
-proc ::response::figures {pairs reject_hz} {
+# Peak gain (parabola through the highest point and its neighbours) and the -3 dB points.
+# The centre is their geometric mean, the same estimator as the tran bench's.
+proc ::response::edges {pairs} {
     set pairs [checked $pairs]
     set frequencies {}
     set gains {}
@@ -75,7 +111,23 @@ proc ::response::figures {pairs reject_hz} {
     set peak [::ifpass_trim::fit_peak [lrange $frequencies {*}$around] [lrange $gains {*}$around]]
     set gain_db [dict get $peak gain_db]
     set level [expr {$gain_db - 3.0}]
-    set bandwidth [expr {[crossing $pairs $peak_index $level 1] - [crossing $pairs $peak_index $level -1]}]
-    return [dict create f0_hz [dict get $peak f0_hz] gain_db $gain_db bw_hz $bandwidth \
-        rejection_db [expr {$gain_db - [gain_at $pairs $reject_hz]}]]
+    set low [crossing $pairs $peak_index $level -1]
+    set high [crossing $pairs $peak_index $level 1]
+    return [dict create pairs $pairs gain_db $gain_db peak_hz [dict get $peak f0_hz] \
+        f_low_hz $low f_high_hz $high centre_hz [expr {sqrt($low * $high)}]]
+}
+
+# Centre frequency of a response, from its -3 dB points
+proc ::response::centre {pairs} {
+    return [dict get [edges $pairs] centre_hz]
+}
+
+# Every figure of the trim bench's response, with the rejection at reject_hz
+proc ::response::figures {pairs reject_hz} {
+    set edges [edges $pairs]
+    set gain_db [dict get $edges gain_db]
+    set rejection [expr {$gain_db - [gain_at [dict get $edges pairs] $reject_hz]}]
+    return [dict create f0_hz [dict get $edges centre_hz] peak_hz [dict get $edges peak_hz] \
+        gain_db $gain_db f_low_hz [dict get $edges f_low_hz] f_high_hz [dict get $edges f_high_hz] \
+        bw_hz [expr {[dict get $edges f_high_hz] - [dict get $edges f_low_hz]}] rejection_db $rejection]
 }

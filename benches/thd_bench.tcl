@@ -8,10 +8,11 @@ source [file join $root benches thd_reader.tcl]
 set corner_temp [::trim_backend::start "thd bench" $root]
 
 # The tone goes where the product runs: at the code of a 27 C trim, and at f0 of the corner
+# (the centre of the -3 dB points, as in the trim and tran benches)
 if {[catch {dict get [::ifpass_trim::trim [::trim_backend::measurer 27]] code} code]} {
     ::trim_backend::fail "trim: $code"
 }
-if {[catch {::ifpass_trim::measure_f0 [::trim_backend::measurer $corner_temp] $code} f0]} {
+if {[catch {::response::centre [::trim_backend::sweep $corner_temp $code 5.0e6 40.0e6 3501]} f0]} {
     ::trim_backend::fail "f0 at $corner_temp C: $f0"
 }
 

@@ -1,10 +1,17 @@
 # ngspice back end for trim/ifpass_trim.tcl: AC runs of the whole ifpass macro
 
+source [file join [file dirname [file normalize [info script]]] response.tcl]
+
 namespace eval ::trim_backend {
     variable root {}
     variable run_dir {}
     variable header {}
     variable netlist {}
+
+    # Netlist levels above the leaf cells, innermost first. Those that the cell netlist
+    # already defines (a drawn section) are left out, to avoid a second definition.
+    variable levels {ifp_section ifpass}
+    variable includes {}
 
     # One ngspice run a code and temperature covers this 0.5 MHz grid, so the coarse and
     # fine sweeps of the trim and its verification cost a single model load.
@@ -38,6 +45,9 @@ proc ::trim_backend::start {bench root} {
         }
     }
     configure -root $root -run_dir $::env(SIGNOFF_DIR) -header $::env(SIGNOFF_HEADER) -netlist $::env(SIGNOFF_NETLIST)
+    if {[catch {Levels} message]} {
+        fail $message
+    }
     cd $::env(SIGNOFF_DIR)
     return $::env(SIGNOFF_TEMP)
 }
@@ -47,6 +57,28 @@ proc ::trim_backend::fail {message} {
     variable bench_name
     puts stderr "$bench_name: $message"
     exit 1
+}
+
+# Files of the levels that the cell netlist does not define
+proc ::trim_backend::Levels {} {
+    variable root
+    variable netlist
+    variable levels
+    variable includes
+    if {![file readable $netlist]} {
+        error "no cell netlist $netlist"
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+
+    set includes {}
+    foreach level $levels {
+        if {![regexp -nocase -line [format {^\s*\.subckt\s+%s(\s|$)} $level] $text]} {
+            lappend includes [file join $root ip $level.sp]
+        }
+    }
+    return $includes
 }
 
 proc ::trim_backend::Key {frequency} {
@@ -89,14 +121,15 @@ proc ::trim_backend::TempTag {temp} {
 
 # Testbench around ifpass, with the analyses given as control lines
 proc ::trim_backend::WriteDeck {path temp code control source} {
-    variable root
     variable netlist
+    variable includes
 
     set lines [list "* ifpass trim testbench, code $code, $temp C"]
     lappend lines ".include [HeaderAt $temp]"
     lappend lines ".include $netlist"
-    lappend lines ".include [file join $root ip ifp_section.sp]"
-    lappend lines ".include [file join $root ip ifpass.sp]"
+    foreach level $includes {
+        lappend lines ".include $level"
+    }
     lappend lines {}
 
     lappend lines "Vdd vdd 0 {vdd}"
@@ -143,7 +176,7 @@ proc ::trim_backend::Run {name temp code analyses} {
 
     set results {}
     foreach analysis $analyses {
-        lappend results [ReadData [lindex $analysis 1]]
+        lappend results [::response::read_file [lindex $analysis 1]]
     }
     return $results
 }
@@ -177,34 +210,6 @@ proc ::trim_backend::simulate {name temp code control {source "DC 0.9 AC 1"}} {
         }
         error "ngspice run $name failed (see $log): [join [lsort -unique $problems] {; }]"
     }
-}
-
-# wrdata columns: frequency, gain
-proc ::trim_backend::ReadData {path} {
-    if {![file exists $path]} {
-        error "ngspice wrote no data to $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set pairs {}
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-        lassign $fields frequency gain
-        if {[llength $fields] != 2 || ![string is double -strict $frequency]
-                || ![string is double -strict $gain] || [catch {expr {$gain > -Inf && $gain < Inf}} finite]
-                || !$finite} {
-            error "bad line in $path: \"$line\""
-        }
-        lappend pairs [expr {double($frequency)}] [expr {double($gain)}]
-    }
-    if {[llength $pairs] == 0} {
-        error "ngspice wrote an empty data file $path"
-    }
-    return $pairs
 }
 
 # Measurement callback for the trim: {*}[measurer TEMP] code frequencies
