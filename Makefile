@@ -55,5 +55,16 @@ crossings:
 	  cat build/crossings/spec/table.md; \
 	  printf '\n## Figures a corner\n\n```\n'; grep -v '^row ' build/crossings.txt; printf '```\n'; } > runs/crossings.md
 
+# the drawn section in build/layout; stdin is /dev/null so that Magic stops after an error in the script
+.PHONY: layout layout-plot
+layout:
+	rm -f build/layout/ifp_section.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ifp_section.tcl < /dev/null
+	test -s build/layout/ifp_section.gds
+
+# a picture of the drawn section, build/layout/ifp_section.png
+layout-plot: layout
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/ifp_section.gds build/layout/ifp_section.png
+
 clean:
 	rm -rf build

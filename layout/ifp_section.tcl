@@ -1,0 +1,809 @@
+# ifp_section: one filter section drawn from the kit's device generators, written to build/layout
+
+namespace eval section {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable out [file join $root build layout]
+    variable shapes_cache {}
+}
+
+# ---- sizes from the schematic ---------------------------------------------------------------------
+
+proc section::device {file name} {
+    variable root
+    set fh [open [file join $root ip $file]]
+    set text [read $fh]
+    close $fh
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] $name]} {
+            set sizes {}
+            foreach word $words {
+                if {[regexp {^(\w+)=([-+0-9.eE]+)$} $word -> key value]} {
+                    dict set sizes [string tolower $key] $value
+                }
+            }
+            return $sizes
+        }
+    }
+    error "no $name in ip/$file"
+}
+
+proc section::count {file pattern} {
+    variable root
+    set fh [open [file join $root ip $file]]
+    set text [read $fh]
+    close $fh
+    return [llength [regexp -all -inline -nocase -line $pattern $text]]
+}
+
+# ---- drawing in um ---------------------------------------------------------------------------------
+
+proc section::i {um} { return [expr {round($um * 200.0)}] }
+
+proc section::rect {layer x1 y1 x2 y2} {
+    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
+               [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc section::square {layer x y side} {
+    set half [expr {$side / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Via stack at one point, with pads that meet each metal's width and area rules.
+proc section::stack {x y from to} {
+    set order {li m1 m2 m3 m4 m5}
+    set first [lsearch $order $from]
+    set last [lsearch $order $to]
+    if {$first > $last} { lassign [list $last $first] first last }
+    for {set n $first} {$n < $last} {incr n} {
+        square [lindex {mcon via1 via2 via3 via4} $n] $x $y [lindex {0.17 0.26 0.28 0.32 1.18} $n]
+    }
+    for {set n [expr {max($first, 1)}]} {$n <= $last} {incr n} {
+        set side [lindex {0 0.32 0.37 0.5 0.5 1.6} $n]
+        if {$n == 4 && $last == 5} { set side 1.18 }
+        square [layer [lindex $order $n]] $x $y $side
+    }
+}
+
+proc section::layer {short} {
+    return [dict get {li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4 m5 metal5} $short]
+}
+
+proc section::label_port {name layer x1 y1 x2 y2} {
+    rect [layer $layer] $x1 $y1 $x2 $y2
+    label $name c [layer $layer]
+}
+
+# ---- kit devices -----------------------------------------------------------------------------------
+
+proc section::cell_for {device params} {
+    variable made
+    if {![info exists made($device,$params)]} {
+        set made($device,$params) [magic::gencell_makecell sky130::$device {*}$params]
+    }
+    return $made($device,$params)
+}
+
+# The generator of a res_high_po of width w.
+proc section::resistor_device {w} {
+    return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+}
+
+# Places def with the lower left of its drawn outline at (x, y), mirrored left to right with
+# orient h or turned a quarter clockwise with 90. Returns the transform {a b c d dx dy}, which
+# takes a point of the cell to (a x + b y + dx, c x + d y + dy) in the parent.
+proc section::place {def name x y {orient 0}} {
+    set turn [dict get {0 {1 0 0 1} h {-1 0 0 1} 90 {0 1 -1 0}} $orient]
+    set fixed [lmap value [cellname list property $def FIXED_BBOX] { expr {$value / 200.0} }]
+    lassign [moved [bounds [all_shapes $def]] [concat $turn 0 0]] left bottom
+    lassign [moved $fixed [concat $turn 0 0]] fixed_left fixed_bottom
+    set dx [expr {$x - $left}]
+    set dy [expr {$y - $bottom}]
+    set x0 [expr {$fixed_left + $dx}]
+    set y0 [expr {$fixed_bottom + $dy}]
+    box values [i $x0] [i $y0] [i $x0] [i $y0]
+    if {$orient eq "0"} { getcell $def } else { getcell $def $orient }
+    identify $name
+    return [concat $turn $dx $dy]
+}
+
+# The paint of a generated cell, {layer {x1 y1 x2 y2 ...}} in the cell's own um, read from its .mag.
+proc section::shapes {def} {
+    variable out
+    variable shapes_cache
+    if {[dict exists $shapes_cache $def]} { return [dict get $shapes_cache $def] }
+    set folder [file join $out cells]
+    file mkdir $folder
+    cellname filepath $def $folder
+    writeall force $def
+    set fh [open [file join $folder $def.mag]]
+    set layer ""
+    set found {}
+    foreach line [split [read $fh] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            dict lappend found $layer [lmap value [list $x1 $y1 $x2 $y2] { expr {$value / 200.0} }]
+        }
+    }
+    close $fh
+    dict set shapes_cache $def $found
+    return $found
+}
+
+proc section::bounds {rects} {
+    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+    foreach r $rects {
+        set x1 [expr {min($x1, [lindex $r 0])}]
+        set y1 [expr {min($y1, [lindex $r 1])}]
+        set x2 [expr {max($x2, [lindex $r 2])}]
+        set y2 [expr {max($y2, [lindex $r 3])}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc section::moved {r transform} {
+    lassign $transform a b c d dx dy
+    lassign $r x1 y1 x2 y2
+    set xs [list [expr {$a * $x1 + $b * $y1 + $dx}] [expr {$a * $x2 + $b * $y2 + $dx}]]
+    set ys [list [expr {$c * $x1 + $d * $y1 + $dy}] [expr {$c * $x2 + $d * $y2 + $dy}]]
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                 [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+}
+
+proc section::all_shapes {def} {
+    set all {}
+    dict for {layer rects} [shapes $def] {
+        if {$layer ne "checkpaint"} { lappend all {*}$rects }
+    }
+    return $all
+}
+
+# The outline of a placed cell in the parent's um.
+proc section::outline {def transform} {
+    return [moved [bounds [all_shapes $def]] $transform]
+}
+
+# The size of a cell's outline in um.
+proc section::size {def} {
+    lassign [bounds [all_shapes $def]] x1 y1 x2 y2
+    return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+# One layer of a placed cell, {x1 y1 x2 y2} a shape in the parent's um, sorted left to right.
+proc section::layer_shapes {def transform args} {
+    set found {}
+    foreach layer $args {
+        if {[dict exists [shapes $def] $layer]} {
+            foreach r [dict get [shapes $def] $layer] { lappend found [moved $r $transform] }
+        }
+    }
+    return [lsort -real -index 0 $found]
+}
+
+# A pin of a placed OTA, from the pin table that ifp_ota_draw returns: {layer x1 y1 x2 y2}.
+proc section::ota_pin {name pin} {
+    variable ota_pins
+    variable ota_x
+    variable y_ota
+    lassign [dict get $ota_pins $pin] layer x1 y1 x2 y2
+    set dx [dict get $ota_x $name]
+    return [list $layer [expr {$x1 + $dx}] [expr {$y1 + $y_ota}] [expr {$x2 + $dx}] [expr {$y2 + $y_ota}]]
+}
+
+# A via stack whose cuts fill a square of the given side, for low resistance.
+proc section::wide_stack {x y from to side} {
+    set order {li m1 m2 m3 m4 m5}
+    set first [lsearch $order $from]
+    set last [lsearch $order $to]
+    for {set n $first} {$n < $last} {incr n} {
+        square [lindex {mcon via1 via2 via3 via4} $n] $x $y [expr {max($side, [lindex {0.17 0.26 0.28 0.32 1.18} $n])}]
+    }
+    for {set n $first} {$n <= $last} {incr n} {
+        square [layer [lindex $order $n]] $x $y [expr {max($side + 0.12, [lindex {0.17 0.32 0.37 0.5 0.5 1.6} $n])}]
+    }
+}
+
+# ---- transistors -----------------------------------------------------------------------------------
+
+# Draws a generated MOS and straps its fingers. Every second diffusion stripe from the left is the
+# source, the others the drain. Source and drain are met2 bars across the stripes; the gate pads
+# above and below the channel are joined in met1 and brought out over the ring's right side (the
+# left side after a mirror), where the generator puts no metal. Returns the bars and ends in um.
+proc section::mos {device name params x y {orient 0}} {
+    set def [cell_for $device $params]
+    set where [place $def $name $x $y $orient]
+    set stripes [layer_shapes $def $where ndiffc pdiffc]
+    set pads [layer_shapes $def $where polycont]
+    set ring [layer_shapes $def $where psubdiffcont nsubdiffcont]
+    set ringbox [bounds $ring]
+    set active [bounds $stripes]
+    set middle [expr {([lindex $active 1] + [lindex $active 3]) / 2.0}]
+    set length [expr {[lindex $active 3] - [lindex $active 1]}]
+    set bar [expr {min(max($length / 5.0, 0.32), 2.0)}]
+    set side [expr {[lindex $where 0] < 0 ? -1 : 1}]
+
+    # source and drain bars
+    set result [dict create outline [outline $def $where] ring $ringbox]
+    foreach terminal {source drain} sign {-1 1} first {0 1} {
+        set centre [expr {$middle + $sign * $length / 4.0}]
+        set y1 [expr {$centre - $bar / 2.0}]
+        set y2 [expr {$centre + $bar / 2.0}]
+        set xs {}
+        for {set n $first} {$n < [llength $stripes]} {incr n 2} {
+            lassign [lindex $stripes $n] sx1 - sx2
+            set sx [expr {($sx1 + $sx2) / 2.0}]
+            rect metal1 [expr {$sx - 0.13}] [expr {$y1 - 0.03}] [expr {$sx + 0.13}] [expr {$y2 + 0.03}]
+            rect via1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
+            lappend xs $sx
+        }
+        set bar_box [list [expr {[lindex $xs 0] - 0.16}] $y1 [expr {[lindex $xs end] + 0.16}] $y2]
+        rect metal2 {*}$bar_box
+        dict set result $terminal $bar_box
+    }
+
+    # gate pads joined and brought out past the ring
+    if {$side == 1} {
+        set exit [expr {[lindex $ringbox 2] + 0.4}]
+        set joint [expr {[lindex $ringbox 2] - 0.085}]
+    } else {
+        set exit [expr {[lindex $ringbox 0] - 0.4}]
+        set joint [expr {[lindex $ringbox 0] + 0.085}]
+    }
+    set rows {}
+    foreach group {above below} {
+        set chosen [lmap pad $pads {
+            expr {([lindex $pad 1] > $middle) == ($group eq "above") ? $pad : [continue]}
+        }]
+        if {$chosen eq ""} { continue }
+        lassign [bounds $chosen] px1 py1 px2 py2
+        set py1 [expr {$py1 - 0.03}]
+        set py2 [expr {$py2 + 0.03}]
+        if {$side == 1} {
+            rect metal1 [expr {$px1 - 0.06}] $py1 $exit $py2
+        } else {
+            rect metal1 $exit $py1 [expr {$px2 + 0.06}] $py2
+        }
+        lappend rows [list $py1 $py2]
+    }
+    set low [lindex [lsort -real -index 0 $rows] 0 0]
+    set high [lindex [lsort -real -index 1 $rows] end 1]
+    rect metal1 [expr {$joint - 0.115}] $low [expr {$joint + 0.115}] $high
+    set top_row [lindex [lsort -real -index 1 $rows] end]
+    dict set result gate [list $exit [lindex $top_row 0] [lindex $top_row 1]]
+
+    # body: the ring's side that viagl covers in met1
+    dict set result body [expr {$side == 1 ? [lindex $ringbox 0] + 0.085 : [lindex $ringbox 2] - 0.085}]
+    return $result
+}
+
+# ---- capacitor array -------------------------------------------------------------------------------
+
+# Landmarks of a placed MIM: capm, the met3 plate, the top plate's met4 and the via3 column that
+# brings the bottom plate up at its right.
+proc section::mim {def name x y {orient 0}} {
+    set where [place $def $name $x $y $orient]
+    set capm [bounds [layer_shapes $def $where mimcap mimcapcontact]]
+    return [dict create capm $capm plate [bounds [layer_shapes $def $where metal3]] \
+        top [bounds [layer_shapes $def $where mimcapcontact]] strip [bounds [layer_shapes $def $where via3]]]
+}
+
+# Joins two neighbouring plates in met3: across the gap between columns, or up the gap between
+# rows at the plates' right edge, clear of capm.
+proc section::join_across {left right} {
+    lassign $left - y1 x1 y2
+    lassign $right x2
+    set cy [expr {($y1 + $y2) / 2.0}]
+    rect metal3 [expr {$x1 - 0.1}] [expr {$cy - 1.0}] [expr {$x2 + 0.1}] [expr {$cy + 1.0}]
+}
+
+proc section::join_up {lower upper} {
+    lassign [dict get $lower plate] - - x2 y1
+    lassign [dict get $upper plate] - y2
+    rect metal3 [expr {[lindex [dict get $lower capm] 2] + 0.3}] [expr {$y1 - 0.1}] $x2 [expr {$y2 + 0.1}]
+}
+
+# Where a MOS's drain bar will lie, from the left of its outline, before it is placed.
+proc section::drain_span {def} {
+    set stripes [layer_shapes $def {1 0 0 1 0 0} ndiffc pdiffc]
+    set left [lindex [bounds [all_shapes $def]] 0]
+    set first [lindex $stripes 1]
+    set last [lindex $stripes end-[expr {[llength $stripes] % 2}]]
+    return [list [expr {([lindex $first 0] + [lindex $first 2]) / 2.0 - 0.16 - $left}] \
+                 [expr {([lindex $last 0] + [lindex $last 2]) / 2.0 + 0.16 - $left}]]
+}
+
+# The x in [x1, x2] that lies farthest from every x in taken.
+proc section::clearest {x1 x2 taken} {
+    set best $x1
+    set best_gap -1
+    for {set x $x1} {$x <= $x2} {set x [expr {$x + 0.05}]} {
+        set gap 1e9
+        foreach t $taken { set gap [expr {min($gap, abs($x - $t))}] }
+        if {$gap > $best_gap} { set best $x; set best_gap $gap }
+    }
+    return [list $best $best_gap]
+}
+
+# ---- the section -----------------------------------------------------------------------------------
+
+namespace eval section {
+    file delete -force $out
+    file mkdir $out
+    units internal
+    snap internal
+    drc off
+    load ifp_section -silent
+    box values 0 0 0 0
+
+    # bank sizes from ip/ifp_capbank.sp
+    set bank ifp_capbank.sp
+    set unit_side [dict get [device $bank xunit0_0] w]
+    set fixed_side [dict get [device $bank xfixed0] w]
+    set fixed_count [count $bank {^xfixed[0-9]+ }]
+    set counts [lmap bit {0 1 2 3 4 5} { count $bank "^xunit${bit}_\[0-9\]+ " }]
+
+    # Bits of one bank over its grid, a column at a time from the bottom row ("-" a dummy). Each
+    # bit is point-symmetric about the centre, so that its centroid is the centre, and sits in runs
+    # one above the other, so that the bottom plates of a run join in met3 without tracks.
+    set bank_plan {
+        {5 5 5 5 5 5 5 5 5 5 5 5 5}
+        {5 5 5 4 4 4 4 4 4 4 4 3 3}
+        {- 3 3 2 2 1 0 1 2 2 3 3 -}
+        {3 3 4 4 4 4 4 4 4 4 5 5 5}
+        {5 5 5 5 5 5 5 5 5 5 5 5 5}
+    }
+    set bank_columns [llength $bank_plan]
+    set bank_rows [llength [lindex $bank_plan 0]]
+    foreach bit {0 1 2 3 4 5} units_of_bit $counts {
+        if {[llength [lsearch -all [concat {*}$bank_plan] $bit]] != $units_of_bit} {
+            error "the bank plan does not hold the $units_of_bit units of bit $bit in ip/$bank"
+        }
+    }
+
+    # The top plate's contact is a strip of 5 % of each MIM's width. Magic counts met4 over the bottom
+    # plate as wiring in parallel with the device, though capm shields it, and with the full contact
+    # that added about 5 % to every MIM.
+    set top_cover 5
+    set unit_def [cell_for sky130_fd_pr__cap_mim_m3_1 [list w $unit_side l $unit_side ccov $top_cover]]
+    lassign [bounds [dict get [shapes $unit_def] metal3]] ux1 uy1 ux2 uy2
+    set pitch_x [expr {$ux2 - $ux1 + 1.2}]
+    set pitch_y [expr {$uy2 - $uy1 + 1.2}]
+    set columns [expr {2 * $bank_columns + 2}]
+    set rows [expr {$bank_rows + 2}]
+    set array_w [expr {($columns - 1) * $pitch_x + $ux2 - $ux1}]
+    set array_h [expr {($rows - 1) * $pitch_y + $uy2 - $uy1}]
+
+    set fixed_def [cell_for sky130_fd_pr__cap_mim_m3_1 [list w $fixed_side l $fixed_side ccov $top_cover]]
+    lassign [bounds [dict get [shapes $fixed_def] metal3]] fx1 fy1 fx2 fy2
+    set fixed_w [expr {$fx2 - $fx1}]
+    set fixed_h [expr {$fy2 - $fy1}]
+
+    # switches, one finger a unit
+    set switch_params {}
+    set switch_h 0
+    for {set bit 0} {$bit < 6} {incr bit} {
+        set sizes [device $bank xswitch$bit]
+        set nf [dict get $sizes nf]
+        set params [list w [expr {[dict get $sizes w] / $nf}] l [dict get $sizes l] nf $nf viagl 100]
+        lappend switch_params $params
+        set switch_h [expr {max($switch_h, [lindex [size [cell_for sky130_fd_pr__nfet_01v8 $params]] 1])}]
+    }
+
+    # resistors turned a quarter, so that the row is low; rings tied in met1 along the row
+    set r1 [device ifp_section.sp xr1]
+    set re [device ifp_ota.sp xre]
+    set ring_metal {viagl 100 viagr 100}
+    set r1_params [concat [list l [dict get $r1 l]] $ring_metal]
+    set re_params [concat [list l [dict get $re l]] $ring_metal]
+    set r1_def [cell_for [resistor_device [dict get $r1 w]] $r1_params]
+    set re_def [cell_for [resistor_device [dict get $re w]] $re_params]
+    set res_h [lindex [size $re_def] 0]
+
+    # lead R_z
+    set rz [device ifp_section.sp xrz]
+    set rz_nf [dict get $rz nf]
+    set rz_params [list w [expr {[dict get $rz w] / $rz_nf}] l [dict get $rz l] nf $rz_nf viagl 100]
+    set rz_def [cell_for sky130_fd_pr__nfet_01v8 $rz_params]
+
+    # the OTA's transistors come from layout/ifp_ota.tcl as the cell ifp_ota_core
+    set ota_script [file join $root layout ifp_ota.tcl]
+    if {![file exists $ota_script]} { error "layout/ifp_ota.tcl is missing, so the section has no OTAs" }
+    uplevel #0 [list source $ota_script]
+    set ota [::ifp_ota_draw]
+    set ota_w [dict get $ota width]
+    set ota_h [dict get $ota height]
+    set ota_pins [dict get $ota pins]
+
+    # heights, from the bottom: resistor row, OTAs, vcm, y and x buses, trims, vss and ybot lines,
+    # switches, collector lines, array
+    set line_nets {a5 a4 a3 a2 a1 a0 b0 b1 b2 b3 b4 b5}
+    set y_res 1.2
+    set y_ota [expr {$y_res + $res_h + 1.6}]
+    set y_vcm [expr {$y_ota + $ota_h + 1.6}]
+    set bus_y [dict create y [expr {$y_vcm + 2.2}] x [expr {$y_vcm + 4.4}]]
+    foreach bit {0 1 2 3 4 5} { dict set trim_y $bit [expr {[dict get $bus_y x] + 2.4 + (5 - $bit) * 0.8}] }
+    set vss_line [expr {[dict get $trim_y 0] + 1.2}]
+    set ybot_line [expr {$vss_line + 0.8}]
+    set switch_y [expr {$ybot_line + 1.0}]
+    foreach net $line_nets n {0 1 2 3 4 5 6 7 8 9 10 11} {
+        dict set line_y $net [expr {$switch_y + $switch_h + 1.2 + $n * 0.6}]
+    }
+    set ay [expr {[dict get $line_y b5] + 1.4}]
+
+    # widths, from the left: vss line, fixed part a, array, fixed part b, ybot and vss lines
+    set vss_left 1.0
+    set fixed_a_x [expr {$vss_left + 1.0}]
+    set ax [expr {$fixed_a_x + $fixed_w + 2.0}]
+    set fixed_b_x [expr {$ax + $array_w + 2.0}]
+    set ybot_x [expr {$fixed_b_x + $fixed_w + 1.1}]
+    set vss_right [expr {$fixed_b_x + $fixed_w + 2.3}]
+    set middle_x [expr {$ax + $array_w / 2.0}]
+
+    # units and dummies
+    set units {}
+    for {set col 0} {$col < $columns} {incr col} {
+        for {set row 0} {$row < $rows} {incr row} {
+            set net vss
+            if {$col > 0 && $col < $columns - 1 && $row > 0 && $row < $rows - 1} {
+                set j [expr {$col - 1}]
+                set bit [lindex $bank_plan [expr {$j / 2}] [expr {$row - 1}]]
+                if {$bit ne "-"} { set net [lindex {a b} [expr {$j % 2}]]$bit }
+            }
+            set unit [mim $unit_def unit_c${col}_r$row [expr {$ax + $col * $pitch_x}] [expr {$ay + $row * $pitch_y}]]
+            dict set unit net $net
+            dict set units $col,$row $unit
+        }
+    }
+
+    # bottom plates: runs joined in met3 at their right edge, one met2 lane a bit under each column
+    set lanes {}
+    for {set col 1} {$col < $columns - 1} {incr col} {
+        set runs {}
+        set previous vss
+        for {set row 1} {$row < $rows - 1} {incr row} {
+            set unit [dict get $units $col,$row]
+            set net [dict get $unit net]
+            if {$net ne "vss" && $net eq $previous} {
+                join_up [dict get $units $col,[expr {$row - 1}]] $unit
+            } elseif {$net ne "vss"} {
+                lappend runs [list $net $row]
+            }
+            set previous $net
+        }
+        set strip_x [expr {[lindex [dict get $units $col,1 capm] 2] + 0.29}]
+        set n 0
+        foreach net [lsort -unique [lmap run $runs { lindex $run 0 }]] {
+            incr n
+            set lane_x [expr {$strip_x - 0.8 * $n}]
+            set top 0
+            foreach run $runs {
+                lassign $run run_net row
+                if {$run_net ne $net} { continue }
+                lassign [dict get $units $col,$row plate] - py1 - py2
+                set y [expr {($py1 + $py2) / 2.0}]
+                stack $strip_x $y m1 m3
+                rect metal1 $lane_x [expr {$y - 0.15}] $strip_x [expr {$y + 0.15}]
+                stack $lane_x $y m1 m2
+                set top [expr {max($top, $y)}]
+            }
+            rect metal2 [expr {$lane_x - 0.15}] [dict get $line_y $net] [expr {$lane_x + 0.15}] $top
+            stack $lane_x [dict get $line_y $net] m1 m2
+            dict lappend lanes $net $lane_x
+        }
+    }
+
+    # dummies: top plate shorted to its bottom plate in met4, bottom plates joined around the ring
+    dict for {key unit} $units {
+        if {[dict get $unit net] ne "vss"} { continue }
+        lassign [dict get $unit top] tx1 ty1 tx2 ty2
+        lassign [dict get $unit strip] sx1 - sx2
+        set cy [expr {($ty1 + $ty2) / 2.0}]
+        rect metal4 [expr {$tx2 - 0.2}] [expr {$cy - 0.5}] [expr {($sx1 + $sx2) / 2.0}] [expr {$cy + 0.5}]
+    }
+    for {set col 0} {$col < $columns - 1} {incr col} {
+        foreach row [list 0 [expr {$rows - 1}]] {
+            join_across [dict get $units $col,$row plate] [dict get $units [expr {$col + 1}],$row plate]
+        }
+    }
+    for {set row 0} {$row < $rows - 1} {incr row} {
+        foreach col [list 0 [expr {$columns - 1}]] {
+            join_up [dict get $units $col,$row] [dict get $units $col,[expr {$row + 1}]]
+        }
+    }
+    for {set col 1} {$col < $columns - 1} {incr col} {
+        foreach row [list 1 [expr {$rows - 2}]] ring_row [list 0 [expr {$rows - 1}]] {
+            if {[dict get $units $col,$row net] ne "vss"} { continue }
+            join_up [dict get $units $col,[expr {min($row, $ring_row)}]] [dict get $units $col,[expr {max($row, $ring_row)}]]
+        }
+    }
+    set corner [dict get $units 0,0]
+    set y [expr {([lindex [dict get $corner plate] 1] + [lindex [dict get $corner plate] 3]) / 2.0}]
+    set x [expr {[lindex [dict get $corner capm] 2] + 0.29}]
+    stack $x $y m1 m3
+    rect metal1 $vss_left [expr {$y - 0.2}] $x [expr {$y + 0.2}]
+
+    # top plates: a column's plates joined in met4 across the gaps, and a via4 in its lowest gap
+    # for the met5 strap down to the bus. The strap stops there, because met5 over the bottom
+    # plates would add to every unit.
+    set strap_x {}
+    for {set col 1} {$col < $columns - 1} {incr col} {
+        set net [lindex {x y} [expr {($col - 1) % 2}]]
+        lassign [dict get $units $col,1 top] tx1 - tx2
+        set x [expr {($tx1 + $tx2) / 2.0}]
+        set lowest ""
+        for {set row 1} {$row < $rows - 2} {incr row} {
+            set below [dict get $units $col,$row]
+            set above [dict get $units $col,[expr {$row + 1}]]
+            if {[dict get $below net] eq "vss" || [dict get $above net] eq "vss"} { continue }
+            set y1 [lindex [dict get $below top] 3]
+            set y2 [lindex [dict get $above top] 1]
+            rect metal4 [expr {$x - 0.8}] [expr {$y1 - 0.1}] [expr {$x + 0.8}] [expr {$y2 + 0.1}]
+            if {$lowest eq ""} {
+                set lowest [expr {($y1 + $y2) / 2.0}]
+                stack $x $lowest m4 m5
+            }
+        }
+        dict lappend strap_x $net [list $x $lowest]
+    }
+
+    # fixed parts, stacked from the top of the array, the bottom plates outwards
+    foreach side {a b} column_x [list $fixed_a_x $fixed_b_x] orient {h 0} {
+        set pieces {}
+        for {set n 0} {$n < $fixed_count} {incr n} {
+            set y [expr {$ay + $array_h - $fixed_h - $n * ($fixed_h + 1.2)}]
+            lappend pieces [mim $fixed_def fixed_${side}$n $column_x $y $orient]
+        }
+        lassign [dict get [lindex $pieces 0] top] tx1 - tx2
+        set x [expr {($tx1 + $tx2) / 2.0}]
+        for {set n 0} {$n < $fixed_count - 1} {incr n} {
+            set y2 [lindex [dict get [lindex $pieces $n] top] 1]
+            set y1 [lindex [dict get [lindex $pieces [expr {$n + 1}]] top] 3]
+            rect metal4 [expr {$x - 0.8}] [expr {$y1 - 0.1}] [expr {$x + 0.8}] [expr {$y2 + 0.1}]
+        }
+        set lowest [expr {($y1 + $y2) / 2.0}]
+        stack $x $lowest m4 m5
+        dict set fixed $side $pieces
+        dict lappend strap_x [expr {$side eq "a" ? "x" : "y"}] [list $x $lowest]
+    }
+    set fixed_bottom [lindex [dict get [lindex [dict get $fixed a] end] plate] 1]
+    foreach piece [dict get $fixed a] {
+        lassign [dict get $piece capm] cx1 cy1 cx2 cy2
+        set y [expr {($cy1 + $cy2) / 2.0}]
+        stack [expr {$cx1 - 0.29}] $y m2 m3
+        rect metal2 $vss_left [expr {$y - 0.2}] [expr {$cx1 - 0.29}] [expr {$y + 0.2}]
+        stack $vss_left $y m1 m2
+    }
+    foreach piece [dict get $fixed b] {
+        lassign [dict get $piece plate] px1 py1 px2 py2
+        rect metal3 [expr {$px2 - 0.5}] [expr {($py1 + $py2) / 2.0 - 2.0}] $ybot_x [expr {($py1 + $py2) / 2.0 + 2.0}]
+    }
+
+    # bit switches in a row under the collector lines, bank a under the left half, b under the right
+    set lane_xs [concat {*}[dict values $lanes]]
+    foreach side {a b} start [list [expr {$ax + 1.0}] [expr {$middle_x + 1.0}]] {
+        set x $start
+        foreach params $switch_params bit {0 1 2 3 4 5} {
+            set net $side$bit
+            set def [cell_for sky130_fd_pr__nfet_01v8 $params]
+            lassign [drain_span $def] d1 d2
+
+            # the drain rises to its line in met2, so it must find a gap between the lanes
+            while {[lindex [clearest [expr {$x + $d1 + 0.15}] [expr {$x + $d2 - 0.15}] $lane_xs] 1] < 0.6} {
+                set x [expr {$x + 0.2}]
+            }
+            set riser [lindex [clearest [expr {$x + $d1 + 0.15}] [expr {$x + $d2 - 0.15}] $lane_xs] 0]
+            set m [mos sky130_fd_pr__nfet_01v8 switch_$net $params $x $switch_y]
+            lassign [dict get $m drain] - dy1
+            rect metal2 [expr {$riser - 0.15}] $dy1 [expr {$riser + 0.15}] [dict get $line_y $net]
+            stack $riser [dict get $line_y $net] m1 m2
+            dict lappend lanes $net $riser
+
+            # source to vss for bank a, to ybot for bank b; the body to vss
+            lassign [dict get $m source] sx1 sy1 sx2 sy2
+            set sy [expr {($sy1 + $sy2) / 2.0}]
+            set body [dict get $m body]
+            if {$side eq "a"} {
+                rect metal2 [expr {$body - 0.2}] $sy1 $sx1 $sy2
+                stack $body $sy m1 m2
+                rect metal2 [expr {$body - 0.15}] $vss_line [expr {$body + 0.15}] $sy
+            } else {
+                set source_x [expr {$sx1 + 0.15}]
+                rect metal2 [expr {$source_x - 0.15}] $ybot_line [expr {$source_x + 0.15}] $sy
+                stack $source_x $ybot_line m1 m2
+                lappend ybot_xs $source_x
+                set by [expr {$switch_y + $switch_h / 2.0}]
+                stack $body $by m1 m2
+                rect metal2 [expr {$body - 0.15}] $vss_line [expr {$body + 0.15}] $by
+            }
+            stack $body $vss_line m1 m2
+
+            # gate down to its trim line in met3
+            lassign [dict get $m gate] gx gy1 gy2
+            set gy [expr {($gy1 + $gy2) / 2.0}]
+            set gate_x [expr {$gx + 0.15}]
+            stack $gate_x $gy m1 m3
+            rect metal3 [expr {$gate_x - 0.25}] [dict get $trim_y $bit] [expr {$gate_x + 0.25}] $gy
+            stack $gate_x [dict get $trim_y $bit] m2 m3
+            dict set gate_at $net $gate_x
+            set x [expr {[lindex [dict get $m outline] 2] + 1.6}]
+        }
+    }
+
+    # collector lines, each from its first lane or riser to its last
+    foreach net $line_nets {
+        set xs [dict get $lanes $net]
+        set y [dict get $line_y $net]
+        rect metal1 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.15}]
+    }
+
+    # return lines under the switches: vss from side to side, ybot out to its line beside fixed part b
+    rect metal1 $vss_left [expr {$vss_line - 0.2}] $vss_right [expr {$vss_line + 0.2}]
+    rect metal1 [expr {[tcl::mathfunc::min {*}$ybot_xs] - 0.2}] [expr {$ybot_line - 0.2}] $ybot_x [expr {$ybot_line + 0.2}]
+    stack $ybot_x $ybot_line m1 m3
+
+    # trim lines, out to the left edge
+    foreach bit {0 1 2 3 4 5} {
+        set y [dict get $trim_y $bit]
+        rect metal2 0 [expr {$y - 0.15}] [expr {[dict get $gate_at b$bit] + 0.2}] [expr {$y + 0.15}]
+        label_port trim$bit m2 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]
+    }
+
+    # x and y buses under the trims, met5 straps down to them
+    foreach net {x y} {
+        set y [dict get $bus_y $net]
+        set xs [lsort -real [lmap strap [dict get $strap_x $net] { lindex $strap 0 }]]
+        rect metal3 0 [expr {$y - 0.8}] [expr {[lindex $xs end] + 1.0}] [expr {$y + 0.8}]
+        foreach strap [dict get $strap_x $net] {
+            lassign $strap x top
+            rect metal5 [expr {$x - 1.0}] $y [expr {$x + 1.0}] [expr {$top + 0.8}]
+            stack $x $y m3 m5
+        }
+        label_port $net m3 0 [expr {$y - 0.8}] 1.0 [expr {$y + 0.8}]
+    }
+
+    # outer lines: ybot from fixed part b down to its line, vss on both sides down to the resistor row
+    set ybot_top [lindex [dict get [lindex [dict get $fixed b] 0] plate] 3]
+    rect metal3 [expr {$ybot_x - 0.5}] $ybot_line [expr {$ybot_x + 0.5}] $ybot_top
+    set vss_y [expr {$y_res - 0.8}]
+    rect metal1 [expr {$vss_left - 0.15}] $vss_y [expr {$vss_left + 0.15}] [expr {$ay + $array_h}]
+    rect metal1 [expr {$vss_right - 0.15}] $vss_y [expr {$vss_right + 0.15}] [expr {$ay + $array_h}]
+    rect metal1 $vss_left [expr {$vss_y - 0.25}] $vss_right [expr {$vss_y + 0.25}]
+    label_port vss m1 [expr {$vss_left - 0.15}] [expr {$vss_y - 0.25}] [expr {$vss_left + 0.15}] [expr {$vss_y + 0.75}]
+
+    # R_z under fixed part b, mirrored: drain to ybot, source and body to vss, gate out to vbn
+    lassign [size $rz_def] rz_w rz_h
+    set rz_x [expr {$ybot_x - 1.5 - $rz_w}]
+    set rz_y [expr {$fixed_bottom - 2.0 - $rz_h}]
+    set m [mos sky130_fd_pr__nfet_01v8 rz $rz_params $rz_x $rz_y h]
+    lassign [dict get $m drain] dx1 dy1 dx2 dy2
+    rect metal2 $dx2 $dy1 [expr {$ybot_x + 0.2}] $dy2
+    wide_stack $ybot_x [expr {($dy1 + $dy2) / 2.0}] m2 m3 [expr {$dy2 - $dy1 - 0.1}]
+    lassign [dict get $m source] sx1 sy1 sx2 sy2
+    rect metal2 $sx2 $sy1 [expr {$vss_right + 0.2}] $sy2
+    stack $vss_right [expr {($sy1 + $sy2) / 2.0}] m1 m2
+    rect metal1 [dict get $m body] [expr {$rz_y + 1.0}] $vss_right [expr {$rz_y + 1.6}]
+    lassign [dict get $m gate] gx gy1 gy2
+    set gy [expr {($gy1 + $gy2) / 2.0}]
+    set vbn_y [expr {$rz_y - 1.5}]
+    rect metal1 [expr {$gx - 0.8}] $gy1 $gx $gy2
+    stack [expr {$gx - 0.6}] $gy m1 m2
+    rect metal2 [expr {$gx - 0.9}] [expr {$vbn_y - 0.3}] [expr {$gx - 0.3}] $gy
+    rect metal2 [expr {$gx - 0.9}] [expr {$vbn_y - 0.3}] [expr {$vss_right + 1.0}] [expr {$vbn_y + 0.3}]
+    label_port vbn m2 $vss_right [expr {$vbn_y - 0.3}] [expr {$vss_right + 1.0}] [expr {$vbn_y + 0.3}]
+
+    # OTAs side by side under the array's middle
+    set ota_x [dict create ota1 [expr {$middle_x - 1.0 - $ota_w}] ota2 [expr {$middle_x + 1.0}]]
+    dict for {name x} $ota_x {
+        box values [i $x] [i $y_ota] [i $x] [i $y_ota]
+        getcell ifp_ota_core
+        identify $name
+    }
+
+    # rails and bias lines bridged between the two, and out to the left edge
+    foreach pin {vdd vss vbp vcn vcp} {
+        lassign [ota_pin ota1 $pin] layer x1 y1 x2 y2
+        lassign [ota_pin ota2 $pin] - x3 y3 x4 y4
+        rect $layer $x2 $y1 $x3 $y2
+        switch $pin {
+            vss {
+                rect metal1 $vss_left $y1 $x1 $y2
+                rect metal1 $x4 $y3 $vss_right $y4
+            }
+            vdd {
+                set ym [expr {($y1 + $y2) / 2.0}]
+                rect metal1 [expr {$vss_left + 0.6}] $y1 $x1 $y2
+                stack [expr {$vss_left + 0.8}] $ym m1 m2
+                rect metal2 0 [expr {$ym - 0.3}] [expr {$vss_left + 0.8}] [expr {$ym + 0.3}]
+                label_port vdd m2 0 [expr {$ym - 0.3}] 1.0 [expr {$ym + 0.3}]
+            }
+            default {
+                rect metal2 0 $y1 $x1 $y2
+                label_port $pin m2 0 $y1 1.0 $y2
+            }
+        }
+    }
+
+    # inputs and outputs: vcm in met3 just above the OTAs, x and y through met2 to their buses
+    set ota_top [expr {$y_ota + $ota_h}]
+    set vcm_right 0
+    foreach name {ota1 ota2} connect {{inp x inn vcm out y} {inp vcm inn y out x}} {
+        foreach {pin net} $connect {
+            lassign [ota_pin $name $pin] - x1 - x2
+            set x [expr {($x1 + $x2) / 2.0}]
+            if {$net eq "vcm"} {
+                rect metal3 $x1 [expr {$ota_top - 0.5}] $x2 [expr {$y_vcm + 0.4}]
+                set vcm_right [expr {max($vcm_right, $x2)}]
+            } else {
+                rect metal3 [expr {$x - 0.25}] [expr {$ota_top - 0.5}] [expr {$x + 0.25}] [expr {$ota_top + 0.7}]
+                stack $x [expr {$ota_top + 0.45}] m2 m3
+                rect metal2 [expr {$x - 0.3}] [expr {$ota_top + 0.45}] [expr {$x + 0.3}] [dict get $bus_y $net]
+                stack $x [dict get $bus_y $net] m2 m3
+            }
+        }
+    }
+    rect metal3 0 [expr {$y_vcm - 0.4}] $vcm_right [expr {$y_vcm + 0.4}]
+    label_port vcm m3 0 [expr {$y_vcm - 0.4}] 1.0 [expr {$y_vcm + 0.4}]
+
+    # resistor row: R_E under each OTA between its sa and sb, R1 in the middle
+    set resistors {}
+    foreach name {ota1 ota2} {
+        lassign [ota_pin $name sa] - sa1 - sa2
+        lassign [ota_pin $name sb] - sb1 - sb2
+        set middle [expr {($sa1 + $sa2 + $sb1 + $sb2) / 4.0}]
+        set length [lindex [size $re_def] 1]
+        dict set resistors re_$name [list $re_def [place $re_def re_$name [expr {$middle - $length / 2.0}] $y_res 90]]
+    }
+    set length [lindex [size $r1_def] 1]
+    dict set resistors r1 [list $r1_def [place $r1_def r1 [expr {$middle_x - $length / 2.0}] $y_res 90]]
+
+    dict for {name placed} $resistors {
+        lassign $placed def where
+        dict set resistor_ends $name [layer_shapes $def $where xpolycontact]
+        lassign [lindex [lsort -real -index 1 [layer_shapes $def $where psubdiffcont]] 0] cx1 - cx2 cy2
+        rect metal1 [expr {$cx1 - 0.06}] $vss_y [expr {$cx2 + 0.06}] [expr {$cy2 + 0.03}]
+    }
+
+    # R_E ends to sa and sb just under the OTA, wide and with many cuts, since they add to R_E
+    foreach name {ota1 ota2} {
+        foreach pin {sa sb} end [dict get $resistor_ends re_$name] {
+            lassign [ota_pin $name $pin] - x1 y1 x2
+            lassign $end ex1 ey1 ex2 ey2
+            set ex [expr {($ex1 + $ex2) / 2.0}]
+            set ey [expr {($ey1 + $ey2) / 2.0}]
+            set yh [expr {$y_ota - 1.0}]
+            rect metal3 $x1 $yh $x2 [expr {$y1 + 0.5}]
+            rect metal3 [expr {min($x1, $ex) - 0.3}] [expr {$yh - 0.6}] [expr {max($x2, $ex) + 0.3}] [expr {$yh + 0.6}]
+            rect metal3 [expr {$ex - 0.6}] $ey [expr {$ex + 0.6}] $yh
+            wide_stack $ex $ey m1 m3 1.2
+        }
+    }
+
+    # R1 from in, at the bottom edge, to the x bus
+    lassign [dict get $resistor_ends r1] in_end x_end
+    lassign $in_end ex1 ey1 ex2 ey2
+    set ex [expr {($ex1 + $ex2) / 2.0}]
+    set ey [expr {($ey1 + $ey2) / 2.0}]
+    wide_stack $ex $ey m1 m2 0.8
+    rect metal2 [expr {$ex - 0.4}] 0 [expr {$ex + 0.4}] $ey
+    label_port in m2 [expr {$ex - 0.4}] 0 [expr {$ex + 0.4}] 1.0
+
+    # The x end climbs over ota2 in met4, which the OTA leaves free, under the nearest strap of bank
+    # a, so that it passes the y bus clear of bank b's via4 pads and lands inside a's.
+    lassign $x_end ex1 ey1 ex2 ey2
+    set ex [expr {($ex1 + $ex2) / 2.0}]
+    set ey [expr {($ey1 + $ey2) / 2.0}]
+    set landing [lindex [dict get $strap_x x] 0 0]
+    foreach strap [dict get $strap_x x] {
+        if {abs([lindex $strap 0] - $ex) < abs($landing - $ex)} { set landing [lindex $strap 0] }
+    }
+    wide_stack $ex $ey m1 m4 0.8
+    rect metal4 [expr {min($ex, $landing) - 0.6}] [expr {$ey - 0.6}] [expr {max($ex, $landing) + 0.6}] [expr {$ey + 0.6}]
+    rect metal4 [expr {$landing - 0.3}] $ey [expr {$landing + 0.3}] [dict get $bus_y x]
+
+    # write the layout
+    select top cell
+    gds write [file join $out ifp_section.gds]
+}
+quit -noprompt
