@@ -1,7 +1,8 @@
 # sokol-ifpass: make runs the filter at typical, make test runs every check
 
 CONFIG := signoff/ifpass.toml
-TYPICAL := tran trim thd noise ota_stab buf_stab startup
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := tran trim thd noise ota_stab ota_op buf_stab startup
 
 .PHONY: all typical test signoff test-tcl test-trim test-thd netlists corners clean
 
@@ -9,7 +10,7 @@ all: typical
 
 # every bench at tt without mismatch, then signoff's results table
 # A missed row does not stop it, because make test is the judge and the table shows the miss.
-typical: netlists
+typical: netlists layout
 	signoff sim $(CONFIG) $(TYPICAL) --corner tt --samples 0 --out build/typical \
 	    || echo "make: some rows at tt are missed or not measured, see the table"
 	@cat build/typical/spec/table.md
@@ -19,10 +20,11 @@ netlists:
 	tclsh ip/gen_capbank.tcl
 	git diff --exit-code -- ip/ifp_capbank.sp
 
-test: netlists signoff test-tcl
+test: netlists layout signoff test-tcl
 
+# every configuration in signoff/ runs whole, and each verdict counts
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test-tcl:
 	tclsh tests/all.tcl
@@ -34,7 +36,7 @@ test-thd:
 	tclsh tests/all.tcl thd
 
 # longer sweeps, outside CI; results go to runs/
-corners:
+corners: netlists layout
 	signoff sim $(CONFIG) $(TYPICAL) --out build/corners
 	mkdir -p runs
 	cp build/corners/spec/table.md runs/corners.md

@@ -1,6 +1,4 @@
 noise: whole filter at the nominal code, output noise 1 to 40 MHz referred to the input
-.include ../ip/ifp_ota.sp
-.include ../ip/ifp_capbank.sp
 .include ../ip/ifp_buf.sp
 .include ../ip/ifp_bias.sp
 .include ../ip/ifp_section.sp

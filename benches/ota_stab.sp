@@ -1,6 +1,4 @@
 ota_stab: ota1 of one section, x forced, y held at vcm, 10 mV step at x
-.include ../ip/ifp_ota.sp
-.include ../ip/ifp_capbank.sp
 .include ../ip/ifp_section.sp
 .include ../ip/ifp_bias.sp
 

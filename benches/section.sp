@@ -1,6 +1,4 @@
 section: one section at the nominal code, driven through R_d and loaded by its buffer, f0 of v(x)
-.include ../ip/ifp_ota.sp
-.include ../ip/ifp_capbank.sp
 .include ../ip/ifp_buf.sp
 .include ../ip/ifp_bias.sp
 .include ../ip/ifp_section.sp

@@ -1,6 +1,4 @@
 startup: whole filter from a 1 us supply ramp to a settled output
-.include ../ip/ifp_ota.sp
-.include ../ip/ifp_capbank.sp
 .include ../ip/ifp_buf.sp
 .include ../ip/ifp_bias.sp
 .include ../ip/ifp_section.sp

@@ -1,6 +1,4 @@
 tran: whole filter at the nominal code, f0 by AC, then idle and a 100 mVpp tone at f0
-.include ../ip/ifp_ota.sp
-.include ../ip/ifp_capbank.sp
 .include ../ip/ifp_buf.sp
 .include ../ip/ifp_bias.sp
 .include ../ip/ifp_section.sp

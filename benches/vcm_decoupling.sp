@@ -1,6 +1,4 @@
 vcm_decoupling: whole filter at the nominal code, gain at f0 with each vcm's MIM doubled
-.include ../ip/ifp_ota.sp
-.include ../ip/ifp_capbank.sp
 .include ../ip/ifp_buf.sp
 .include ../ip/ifp_bias.sp
 .include ../ip/ifp_section.sp

@@ -3,7 +3,7 @@
 
 # sizes
 set unit_side  7.84     ;# about 0.128 pF
-set fixed_side 54.67    ;# the fixed part as one square, about 6.01 pF with the edge term
+set fixed_side 53.7     ;# the fixed part as one square, about 5.8 pF with the edge term
 set mim_max    30.0     ;# largest side that the kit's MIM generator draws
 set switch_w   2.0      ;# um of nfet_01v8 per unit, one finger per unit
 set switch_l   0.15

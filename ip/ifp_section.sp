@@ -16,11 +16,13 @@ xota2 vdd vss vcm y x vbp vcn vcp ifp_ota
 * bank at y, returned through the lead R_z
 xc2 y ybot vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
 
-* R_z is a triode nfet_01v8 from the bank's return to vss, gated by vbn, the gate voltage of
-* an nfet_01v8 at about the shunts' current density. Its resistance follows 1/gm of the shunts,
-* and so the OTAs' excess phase, over process and temperature. Its zero cancels the lag of both OTAs.
-* w=120 puts the gain after trim near -1.5 dB at tt. A wider device raises the gain, and HD2 with the
-* larger swing at x, so the THD margin at ss_hot sets the upper end.
-xrz ybot vbn vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=20 ad=34.8 as=34.8 pd=140 ps=140
+* R_z is a triode nfet_01v8 in series with two res_high_po in parallel, from the bank's return to vss.
+* The nfet is gated by vbn, the gate voltage of an nfet_01v8 at about the shunts' current density, so
+* its half of R_z follows 1/gm of the shunts over process and temperature. The poly half follows
+* R_E, because after trim the lead is atan(R_z/R_E). Together they hold the gain after trim within
+* 1.3 dB over the corners, where the nfet alone spreads it over 2.1 dB. About 118 Ohm at tt.
+xrz zmid vbn vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=20 ad=63.8 as=63.8 pd=240 ps=240
+xrzp1 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=0.7
+xrzp2 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=0.7
 
 .ends ifp_section

@@ -406,6 +406,8 @@ namespace eval section {
     set rz_nf [dict get $rz nf]
     set rz_params [list w [expr {[dict get $rz w] / $rz_nf}] l [dict get $rz l] nf $rz_nf viagl 100]
     set rz_def [cell_for sky130_fd_pr__nfet_01v8 $rz_params]
+    set rzp [device ifp_section.sp xrzp1]
+    set rzp_def [cell_for [resistor_device [dict get $rzp w]] [concat [list l [dict get $rzp l]] $ring_metal]]
 
     # the OTA's transistors come from layout/ifp_ota.tcl as the cell ifp_ota_core
     set ota_script [file join $root layout ifp_ota.tcl]
@@ -672,14 +674,12 @@ namespace eval section {
     rect metal1 $vss_left [expr {$vss_y - 0.25}] $vss_right [expr {$vss_y + 0.25}]
     label_port vss m1 [expr {$vss_left - 0.15}] [expr {$vss_y - 0.25}] [expr {$vss_left + 0.15}] [expr {$vss_y + 0.75}]
 
-    # R_z under fixed part b, mirrored: drain to ybot, source and body to vss, gate out to vbn
+    # R_z under fixed part b, mirrored: drain to the poly half, source and body to vss, gate out to vbn
     lassign [size $rz_def] rz_w rz_h
     set rz_x [expr {$ybot_x - 1.5 - $rz_w}]
     set rz_y [expr {$fixed_bottom - 2.0 - $rz_h}]
     set m [mos sky130_fd_pr__nfet_01v8 rz $rz_params $rz_x $rz_y h]
     lassign [dict get $m drain] dx1 dy1 dx2 dy2
-    rect metal2 $dx2 $dy1 [expr {$ybot_x + 0.2}] $dy2
-    wide_stack $ybot_x [expr {($dy1 + $dy2) / 2.0}] m2 m3 [expr {$dy2 - $dy1 - 0.1}]
     lassign [dict get $m source] sx1 sy1 sx2 sy2
     rect metal2 $sx2 $sy1 [expr {$vss_right + 0.2}] $sy2
     stack $vss_right [expr {($sy1 + $sy2) / 2.0}] m1 m2
@@ -692,6 +692,30 @@ namespace eval section {
     rect metal2 [expr {$gx - 0.9}] [expr {$vbn_y - 0.3}] [expr {$gx - 0.3}] $gy
     rect metal2 [expr {$gx - 0.9}] [expr {$vbn_y - 0.3}] [expr {$vss_right + 1.0}] [expr {$vbn_y + 0.3}]
     label_port vbn m2 $vss_right [expr {$vbn_y - 0.3}] [expr {$vss_right + 1.0}] [expr {$vbn_y + 0.3}]
+
+    # poly half of R_z under the vbn line: two res_high_po side by side, upper ends up to the
+    # nfet's drain in met3, lower ends across to the ybot line in met2, rings to vss in met1
+    lassign [size $rzp_def] p_w p_h
+    set p_y [expr {$vbn_y - 1.5 - $p_h}]
+    foreach name {rzp1 rzp2} n {0 1} {
+        set px [expr {$rz_x + $rz_w - ($n + 1) * $p_w - $n * 1.0}]
+        set where [place $rzp_def $name $px $p_y]
+        lassign [lsort -real -index 1 [layer_shapes $rzp_def $where xpolycontact]] low high
+        lassign $high ex1 ey1 ex2 ey2
+        set ex [expr {($ex1 + $ex2) / 2.0}]
+        set ey [expr {($ey1 + $ey2) / 2.0}]
+        wide_stack $ex $ey m1 m3 1.2
+        rect metal3 [expr {$ex - 0.6}] $ey [expr {$ex + 0.6}] [expr {($dy1 + $dy2) / 2.0}]
+        wide_stack $ex [expr {($dy1 + $dy2) / 2.0}] m2 m3 [expr {$dy2 - $dy1 - 0.1}]
+        lassign $low ex1 ey1 ex2 ey2
+        set ex [expr {($ex1 + $ex2) / 2.0}]
+        set ey [expr {($ey1 + $ey2) / 2.0}]
+        wide_stack $ex $ey m1 m2 1.2
+        rect metal2 $ex [expr {$ey - 0.6}] [expr {$ybot_x + 0.2}] [expr {$ey + 0.6}]
+        if {$n == 0} { wide_stack $ybot_x $ey m2 m3 1.1 }
+        lassign [lindex [lsort -real -index 1 [layer_shapes $rzp_def $where psubdiffcont]] 0] cx1 cy1 cx2 cy2
+        rect metal1 [expr {$cx1 - 0.06}] [expr {$cy1 - 0.03}] [expr {$vss_right + 0.15}] [expr {$cy2 + 0.03}]
+    }
 
     # OTAs side by side under the array's middle
     set ota_x [dict create ota1 [expr {$middle_x - 1.0 - $ota_w}] ota2 [expr {$middle_x + 1.0}]]
