@@ -45,7 +45,7 @@ corners: netlists layout
 # A missed row does not stop it, because the record keeps failures; a run without a table does.
 # JOBS=2 limits the cores.
 .PHONY: crossings
-crossings:
+crossings: netlists layout
 	python3 crossings/check_rows.py
 	mkdir -p build runs
 	command="signoff sim crossings/ifpass_crossings.toml tran trim thd ota_stab ota_op buf_stab startup --samples 0 $(if $(JOBS),-j $(JOBS) )--out build/crossings"; \

@@ -27,6 +27,8 @@ def main():
     # benches and cells
     if crossings.get("library") != project.get("library"):
         problems.append("[library] differs from " + PROJECT)
+    if crossings.get("cell") != project.get("cell"):
+        problems.append("[[cell]] differs from " + PROJECT)
     if crossings.get("spice") != project.get("spice"):
         problems.append("[spice] differs from " + PROJECT)
     for bench in crossings.get("bench", []):
