@@ -16,9 +16,10 @@ if {[catch {::response::centre [::trim_backend::sweep $corner_temp $code 5.0e6 4
     ::trim_backend::fail "f0 at $corner_temp C: $f0"
 }
 
-# Two tones, 20 periods analysed after 2 us of settling
+# Two tones, 20 periods analysed after 1 us of settling. A section settles with Q/(pi f0), about
+# 70 ns, and the extracted section costs about 3 minutes of ngspice a microsecond.
 set period [expr {1.0/$f0}]
-set stop [expr {2.0e-6 + 20*$period}]
+set stop [expr {1.0e-6 + 20*$period}]
 set control {}
 foreach amplitude {0.05 0.1} name {tone100 tone200} {
     lappend control "alter @vsource\[sin\] = \[ 0.9 $amplitude $f0 \]"
