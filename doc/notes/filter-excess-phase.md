@@ -9,7 +9,7 @@ Each OTA lags 3.2 deg (ss_cold) to 4.7 deg (ff_hot, ss_hot_lowrc) at 20 MHz, and
 A lead in series with the bank at y gives atan(w C R_z). At the filter's own f0 (w = 1/(R_E C)) that is atan(R_z/R_E), whatever the bank, while the lag at the filter's own f0 grows with f0. Before trim the passives alone move f0 from about 15 MHz (ss_hot) to 25.5 MHz (ss_hot_lowrc and ff_hot), so no lead in series with the bank can follow the lag across the passive corners. After trim f0 is 20.0 MHz everywhere, and the lead only has to follow the transistors.
 
 ## Attempts
-Figures from `signoff sim signoff/ifpass.toml tran` (function, before trim) and `trim` (gain after trim) at the five locked corners, on the schematic.
+Figures from `signoff sim signoff/ifpass.toml tran` (function, before trim) and `trim` (gain after trim) at the five locked corners, on the schematic for attempts 1 to 3b and on the extracted section for attempt 4.
 
 | # | Change | function, dB | gain after trim, dB |
 |---|---|---|---|
@@ -17,10 +17,11 @@ Figures from `signoff sim signoff/ifpass.toml tran` (function, before trim) and 
 | 2 | R_z as a triode nfet_01v8 w=120 l=0.5 on vbn at the y bank's return, OTA unchanged | -3.69 (ss_hot) to +3.41 (ff_hot), +1.34 at ss_hot_lowrc | -3.09 (ss_hot_lowrc) to -0.94 (ss_cold) |
 | 3 | faster OTA: shunts w=30 l=0.5, copies w=15 l=0.5, followers w=100, PMOS sources w=50 l=0.5, with the triode R_z (w=400 l=1) | -4.16 (ss_hot) to +0.05 (ff_hot), power 9.89 mW at tt | not run |
 | 3b | as 3 with the PMOS sources back at w=100 l=1, triode R_z w=300 l=0.5 | -1.65 (ss_hot) to +6.58 (ff_hot) | -0.61 (ss_hot_lowrc) to +1.51 (ff_hot) |
+| 4 | R_z as a triode nfet_01v8 w=220 l=0.5 on vbn in series with two res_high_po w=5.73 l=0.7 in parallel, OTA unchanged, extracted section | -3.85 (ss_hot) to +5.45 (ff_hot), +2.90 at ss_hot_lowrc | -1.99 (ss_hot_lowrc) to -0.44 (ff_hot) |
 
-Attempt 2 is kept. The triode R_z is gated by vbn, the gate voltage of an nfet_01v8 at about the shunts' current density, so its resistance follows 1/gm of the shunts over process and temperature. That closes the gain row at every corner, with 0.9 dB to the lower limit at ss_hot_lowrc, and halves the spread before trim.
+The triode R_z of attempt 2 is gated by vbn, the gate voltage of an nfet_01v8 at about the shunts' current density, so its resistance follows 1/gm of the shunts over process and temperature. That closed the gain row at every corner, but its lead after trim is R_z/R_E, which the triode alone makes too small where R_E is high (ss_hot, 0.58 dB too much gain and THD at -39.5 dBc on the extracted section) and too large where R_E is low (ss_hot_lowrc). Attempt 4 is kept: half of R_z is res_high_po, which follows R_E, and half is the triode. On the schematic the spread of the gain after trim fell from 2.1 dB to 1.3 dB, and on the extracted section THD at ss_hot is -40.25 dBc.
 
 Attempt 3 shows where the speed came from. Shorter shunts and copies took the lag at 20 MHz down to 1.3 to 1.8 deg, but most of the gain was the PMOS sources at l=0.5, whose current rose to about 370 uA a side because the vbp diode is l=1. With the sources back at 250 uA (3b) the lag was 1.9 to 3.15 deg and the spread before trim was wider than in attempt 2, while the noise factor rose from 12 to 15 to 24 (ota-noise.md). Faster local loops at fixed current cost noise, and the noise row is already missed.
 
 ## Status
-The gain row is met. The function row is missed at ff_hot and ss_hot_lowrc, by up to 2.4 dB, and stays in signoff/pending with its best figure. Getting it means a lag at or under 1 deg at 25 MHz with the noise kept, which this topology did not give in three attempts. The residual is set by the passives' spread of f0 before trim, not by the transistors.
+The gain row is met. The function row is missed at ff_hot and ss_hot_lowrc, by up to 4.5 dB on the extracted section, and stays in signoff/pending with its best figure. Getting it means a lag at or under 1 deg at 25 MHz with the noise kept, which this topology did not give in three attempts. The residual is set by the passives' spread of f0 before trim, not by the transistors.
