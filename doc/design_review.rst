@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation, before any circuit existed. Each
-finding below keeps its failing case, our fix or the reason for none, and the test or run that
-covers it. Figures quoted as measured come from ``signoff run signoff/ifpass.toml`` on the
-schematic (all four corners, ten mismatch samples at tt) unless a row names another run.
-Findings R1 to R10 are from the first review, C1 to C4 from the second.
+The plan was reviewed by reading and hand calculation, before any circuit existed, and again after
+the first landing. Each finding below keeps its failing case, our fix or the reason for none, and
+the test or run that covers it. Figures quoted as measured come from
+``signoff run signoff/ifpass.toml`` with the drawn section extracted (five corners, ten mismatch
+samples at tt) unless a row names another run. Findings R1 to R10 are from the first review, C1 to
+C4 from the second, L1 to L10 from the review of the first landing and D1 to D9 from the review of
+the revised plan.
 
 .. list-table::
    :header-rows: 1
@@ -21,29 +23,27 @@ Findings R1 to R10 are from the first review, C1 to C4 from the second.
        f0 14.6 % low at code 26 and out of trim range at ss.
      - serious
      - Follower body tied to its source (nfet_01v8_lvt in its own isolated p-well).
-     - ota_stab prints gm_re at every corner: 0.97 (tt), 0.99 (ss_cold), 0.96 (ss_hot),
-       0.95 (ff_hot). The body effect is gone. The 2 % aim is missed at the hot corners by the
-       follower's and copies' output conductance, open with the corners. function_tt and
+     - ota_stab prints gm_re at every corner on the drawn OTA: 0.97 (tt), 0.99 (ss_cold), 0.96
+       (ss_hot), 0.95 (ff_hot), 0.94 (ss_hot_lowrc). The body effect is gone. The 2 % aim is
+       missed at the hot corners by the loop gain of the local loops (see L3). function_tt and
        trim_code are met.
    * - R2
      - A 1.5 GHz local loop lags about 1 deg at 20 MHz, each degree lifts a section's gain by
        1.4 dB, and the gain row fails.
      - serious
-     - R_z in series with the bank at y cancels the nominal lag. It sits in the section, so
-       ota_stab still judges the bare loops.
-     - ota_stab prints phase20_deg: -3.2 (ss_cold) to -4.6 (ff_hot), more than planned because
-       the mirrors went to l=1 for noise (doc/notes/ota-noise.md). R_z is about 100 Ohm. The
-       gain and function rows fail at ff_hot and ss and are listed in signoff/pending
-       (doc/notes/filter-excess-phase.md). The crossed corners are not run yet.
+     - R_z in series with the bank at y cancels the lag. It sits in the section, so ota_stab still
+       judges the bare loops. It is now half triode nfet on vbn and half res_high_po (see L1).
+     - ota_stab prints phase20_deg and phase25_deg (see L1). gain and gain_mc are met; function is
+       missed at ff_hot and ss_hot_lowrc and listed (doc/notes/filter-excess-phase.md).
    * - R3
      - Shunt and mirror sized for low gm need 0.7 V of Vdsat where the follower's source sits
        near 0.3 V at ss_cold, so the shunt goes into triode.
      - serious
      - Shunt and copies sized for headroom first, nfet_01v8 at l=1.
-     - ota_stab prints headroom_mv over a 100 mVpp input, held by the own row ota_headroom
-       (at least 50 mV): 96 mV at ss_cold, 78 mV at ff_hot. ota_stab prints the noise factor
-       xi: 12 at tt against a budget of 5. The noise row misses (271 uV) and is listed.
-       thd is met at every corner (-40.8 dBc at ff_hot).
+     - ota_op prints headroom_mv over a 100 mVpp input, held by the own row ota_headroom
+       (at least 50 mV): 77 mV at ss_hot_lowrc, 51.4 mV at the crossing ff, low R and C, 85 C,
+       1.62 V. ota_stab prints xi, 9 to 13 against a budget of 5, and the noise row is listed
+       (see L2). thd is met at every corner.
    * - R4
      - pfet_01v8's threshold puts the buffer's gate below vss and the PMOS diodes too low for the
        NMOS cascodes.
@@ -64,8 +64,10 @@ Findings R1 to R10 are from the first review, C1 to C4 from the second.
      - serious
      - One vcm per section, each 75.7 kOhm and 6.1 pF. The follower's drain cascode was later
        removed (C1), so d's swing reaches vcm through the follower's Cgd.
-     - tran prints vcm_ripple_mv: 0.63 mV peak to peak at tt. The AC run with each vcm's
-       decoupling doubled is not run yet (open).
+     - tran prints vcm_ripple_mv: 0.79 mV peak to peak at tt, 1.59 mV at ff_hot.
+       ``signoff sim signoff/ifpass.toml vcm_decoupling`` runs the filter's AC with each vcm's
+       MIM doubled: gain_shift_db is -0.016 dB at tt and -0.025 dB at ff_hot, the largest of the
+       five corners, under the 0.1 dB asked.
    * - R7
      - A parabola in dB over linear frequency on a 1 MHz grid misplaces the peak by up to 0.3 %.
      - minor
@@ -82,13 +84,15 @@ Findings R1 to R10 are from the first review, C1 to C4 from the second.
      - One input of each OTA at vcm, so HD2 does not cancel and the 200 mVpp stretch row fails.
      - minor
      - HD2 budgeted at -53 dBc at 100 mVpp.
-     - thd prints HD2 and HD3 at both levels. HD2 dominates: -43.8 dBc at tt, so the budget is
-       missed (open). thd_200mvpp misses (-38 dBc at tt), a stretch row.
+     - thd prints HD2 and HD3 at both levels. HD2 is all of it, -43.9 dBc at tt and -40.3 dBc at
+       ss_hot, so the budget is missed (see L4). thd_200mvpp misses at every corner (-35.4 dBc at
+       tt), a stretch row.
    * - R10
      - With only capacitive load the OTA's output has no DC path and rails before the step.
      - minor
      - Output returned to a stiff 0.9 V through a 0 V source that reads its current.
-     - ota_stab prints out_op_mv and iout_op_ua (2.4 uA at tt, 14 uA at ff_hot).
+     - ota_stab holds y of the drawn section at vcm and prints iout_op_ua, the OTA's systematic
+       offset: 2.4 uA at tt, 14.6 uA at ff_hot (see D7).
    * - C1
      - The follower and its drain cascode must fit between the follower's source and one shunt
        vgs, which leaves nothing at ff_hot.
@@ -106,10 +110,10 @@ Findings R1 to R10 are from the first review, C1 to C4 from the second.
    * - C3
      - Both followers interdigitated in one p-well short R_E through their body ties.
      - serious
-     - Not built yet. The layout must give each follower its own isolated p-well tied to its own
-       source, matched as adjacent wells of the same orientation, with the deep n-well spacing
-       and the well capacitance at node s in the area and stability budgets.
-     - LVS and the extracted rows, with the layout (signoff/pending: layout).
+     - Each follower sits in its own isolated p-well tied to its own source, the two wells of an
+       OTA adjacent and alike (layout/ifp_ota.tcl).
+     - ``signoff run signoff/ifp_section.toml``: LVS matched, which it would not with the wells
+       joined, and DRC zero in KLayout and Magic.
    * - C4
      - The thd deck ran at the untrimmed f0, near 15 MHz at ss, where the OTAs' loop gain is
        higher than at 20 MHz.
@@ -117,3 +121,128 @@ Findings R1 to R10 are from the first review, C1 to C4 from the second.
      - Fixed: the thd bench trims at 27 C with the production procedure and plays the tones at
        f0 of that code at the corner's own temperature.
      - thd and thd_mc, met (-40.8 dBc at ff_hot, code 50).
+   * - L1
+     - The OTA lags 3.0 to 4.9 deg at 20 MHz, and the res_generic_po lead follows neither the
+       transistors nor R_E, so the gain before trim runs from -4.6 to +7.0 dB and the gain after
+       trim reaches +1.16 dB at ff_hot.
+     - serious
+     - R_z is now a triode nfet_01v8 on vbn, which follows 1/gm of the shunts, in series with
+       res_high_po, which follows R_E. A faster OTA (shunts and copies at l=0.5) lagged 1.9 to
+       3.2 deg and cost noise, so it was not kept. The 1 deg aim at 25 MHz is missed.
+     - ota_stab prints phase20_deg (-3.0 to -4.7) and phase25_deg (-3.8 to -5.9). gain is met,
+       -1.99 to -0.44 dB. function is missed at ff_hot (+5.5 dB) and ss_hot_lowrc (+2.9 dB) and
+       listed with three attempts (doc/notes/filter-excess-phase.md).
+   * - L2
+     - Noise is 271 uV at tt against 250 uV, with the copies, shunts and PMOS sources on top.
+     - serious
+     - Not fixed. Shorter shunts and copies and a single output path were tried and were worse.
+     - noise prints vn_in_uv (274 uV at tt) and vn_flicker_in_uv (115 uV, budget 100 uV);
+       ota_stab prints xi. Listed with three attempts (doc/notes/ota-noise.md).
+   * - L3
+     - Drift after trim is -4.89 % at ss and -4.95 % at ss_hot_lowrc, as gm R_E falls when hot.
+     - serious
+     - Not fixed. gm R_E still falls from 0.99 (ss_cold) to 0.96 (ss_hot) and 0.94
+       (ss_hot_lowrc). Copy cascodes driven from the inputs flattened it but failed to start
+       (doc/notes/ota-cascode-bootstrap.md).
+     - f0_drift is met at every locked corner, worst -4.88 % at ss_hot_lowrc, with the drift
+       measured by the -3 dB centre at every temperature (D6). The 4 % aim is missed.
+   * - L4
+     - THD margins of 0.4 to 0.8 dB, all HD2, source not measured apart.
+     - serious
+     - block_hd (``signoff sim``, schematic OTA and buffer) measures one OTA and one buffer at 50
+       mV peak: the OTA gives HD2 of -39.2 (ss_cold) to -43.4 dBc (tt), the buffer -73.7 to
+       -77.0 dBc, so the OTA is the source. The
+       copy cascodes driven from the inputs took 10 dB off HD2 but were rejected for their start-up
+       (doc/notes/ota-cascode-bootstrap.md).
+     - thd is met at every corner, worst -40.25 dBc at ss_hot, and thd_mc at tt. The crossed
+       corners give -43.0 dBc at worst.
+   * - L5
+     - The trim bench's f0 after trim is the trim procedure's own estimate.
+     - minor
+     - f0_err_pct comes from a dense sweep at the chosen code at 27 C, as the geometric centre of
+       the -3 dB points, with the procedure's estimate printed beside it as f0_est_pct.
+     - f0_trim and f0_trim_mc, met (-0.56 to +0.18 %). The response reader has tcltest cases.
+   * - L6
+     - The README's 200 mVpp figure was not the one that the run printed.
+     - minor
+     - The README's table is copied from the spec/table.md of the run that it names.
+     - The README against the run it names, checked by reading each figure.
+   * - L7
+     - The crossed corners had not been run; ss_hot_lowrc has the thinnest margins.
+     - serious
+     - ss_hot_lowrc is a locked corner. ``make crossings`` runs the other three crossings on the
+       extracted section and writes runs/crossings.md.
+     - runs/crossings.md: function is missed at ff, low R and C, 85 C, 1.62 V (listed under
+       crossings); ota_headroom is met there with 1.4 mV to spare.
+   * - L8
+     - On test-floor data a repeated frequency or a few tenths of a dB of noise breaks the peak fit
+       and the verification.
+     - serious
+     - Not built yet; it comes with the finished trim procedure.
+     - signoff/pending: trim-test-floor.
+   * - L9
+     - The off units' bottom plates float near 0 V on switch leakage.
+     - minor
+     - Run, and the floating plates kept: a 2 MOhm res_high_po leak on each off plate moved HD2 by
+       0.1 to 0.5 dB, part of it through a 0.2 to 0.4 dB lower gain, and moved f0 by -0.8 to
+       -1.0 % through its own capacitance, at about 17,000 um2 of poly.
+     - thd and tran at ss_cold and ff_hot on a copy with the leaks, compared with the product,
+       on the schematic before the R_z change.
+   * - L10
+     - vbn reaches the OTA and the buffer and drives nothing.
+     - minor
+     - vbn was taken out of the OTA's and the buffer's ports. It now gates the triode half of R_z
+       in each section.
+     - The cells' port lists, and LVS of the section.
+   * - D1
+     - Half the step, the estimate, the centre offset and a guard band of a few tenths of a dB do
+       not fit in 1 %, so the trim would refuse good parts.
+     - serious
+     - Not built yet; it comes with the finished trim procedure.
+     - signoff/pending: trim-test-floor. f0_trim is met at every corner (worst -0.56 %).
+   * - D2
+     - A lighter shunt gate raises flicker as fast as it buys speed.
+     - serious
+     - Shunts and copies stay at l=1. The faster l=0.5 OTA was measured and not kept.
+     - noise prints vn_flicker_in_uv, 115 uV at tt against the 100 uV budget (listed with noise).
+   * - D3
+     - Once the section is drawn, a patch to ip/ifp_ota.sp changes nothing that is simulated.
+     - serious
+     - layout/ifp_ota.tcl reads the OTA's sizes from ip/ifp_ota.sp, and the fault's build step
+       remakes the layout, so the same slip reaches the extraction and LVS still matches.
+     - The fault ota_mirror_full in signoff/ifpass.toml, caught by function_tt.
+   * - D4
+     - ota_stab would judge a bare schematic OTA with its wire estimates removed.
+     - serious
+     - ota_stab drives x of the section, holds its test port y at vcm through a 0 V source and
+       reads the extracted ota1's output current. The drawn follower's well adds 58 fF at sa.
+     - ota_stability on the extracted section at every corner. ota_headroom judges the
+       schematic OTA in ota_op, because the extraction renumbers devices and their vdsat cannot
+       be probed. DC headroom does not depend on wire capacitance.
+   * - D5
+     - The model's one cubic term makes odd harmonics only, while the filter's distortion is HD2.
+     - serious
+     - Not built yet; it comes with the model.
+     - signoff/pending: model.
+   * - D6
+     - Drift divided a peak-fit f0 by a -3 dB-centre f0.
+     - minor
+     - The trim bench uses the -3 dB centre of a dense sweep at -20, 27 and 85 C.
+     - f0_drift, met (worst -4.88 %).
+   * - D7
+     - ota_stab's out_op_mv cannot fail, since its 0 V source holds the output.
+     - minor
+     - out_op_mv is gone; ota_stab prints iout_op_ua, the output current at the operating point,
+       unjudged.
+     - ota_stab, 14.6 uA at ff_hot, about 1.2 % of gm times 1 V.
+   * - D8
+     - The trim back end defined ifp_section twice once it was drawn.
+     - minor
+     - The back end includes a level only when the cell netlist does not define it, and the decks
+       include no cell below the listed ones.
+     - trim and thd run on the extracted section at every corner.
+   * - D9
+     - The plan gave R_d as 200 Ohm.
+     - minor
+     - 290 Ohm everywhere.
+     - None needed.

@@ -8,11 +8,13 @@ Each OTA is a linear transconductor. Its inputs are flipped voltage followers wh
  vin ── R1 ─┬─ x1 ── buf1 ── b1 ── R1 ─┬─ x2 ── buf2 ── vout
             │                          │
    bank C1 ─┤ ota1: x1 -> y1  bank C1 ─┤ ota1: x2 -> y2
-            │ R_z + bank C at y1       │ R_z + bank C at y2
+            │ bank C at y1, R_z        │ bank C at y2, R_z
             │ ota2: y1 -> x1 (-gm)     │ ota2: y2 -> x2 (-gm)
  trim0..trim5 ── all four banks
- iref, vref ── bias ── vcm1, vcm2, vbn, vbp, vcn, vcp ── OTAs and buffers
+ iref, vref ── bias ── vcm1, vcm2, vbn, vbp, vcn, vcp ── sections and buffers
 ```
+
+The OTAs lag 3 to 5 deg at 20 MHz, which would lift a section's gain by about 1.4 dB a degree. The bank at y returns to vss through R_z, whose zero cancels the lag. Half of R_z is a triode nfet gated by vbn, so it follows 1/gm of the OTAs' shunts over process and temperature, and half is res_high_po, which follows R_E, because after trim the lead is atan(R_z/R_E).
 
 ## Pins
 
@@ -25,48 +27,60 @@ Each OTA is a linear transconductor. Its inputs are flipped voltage followers wh
 | iref | 10 uA into the pin | |
 | trim0 (LSB) to trim5 | 0 or vdd, static | nominal code 26 |
 
-## Results at typical
+## Results
 
-Every figure below is from the schematic (no layout is drawn yet), printed by `signoff run signoff/ifpass.toml` at the tt corner (1.8 V, 27 C) without mismatch. `make test` makes this run, and its table in build/signoff/ifpass/spec/table.md adds the other corners and ten mismatch samples at tt.
+The section (two OTAs, R1, R_z and both banks) is drawn in Magic and every row of the whole filter simulates its extracted netlist (capacitance only). The buffers and the bias block are simulated from their schematics, which is why signoff's table says "on the schematic" beside each row. The figures below were printed by `signoff run signoff/ifpass.toml` at commit 338ae83 (SIGNOFF OPEN, 18 of 21 rows met, both faults caught), at tt (1.8 V, 27 C) without mismatch and as the worst over the five locked corners. Only the rows marked in the table have ten mismatch samples at tt (f0_trim_mc, bandwidth_mc, gain_mc, thd_mc, out_level_mc).
 
-| Figure | Limit | tt | Bench |
-|---|---|---|---|
-| f0 at code 26, before trim | within 3 % | +0.00 % | tran |
-| f0 after a 27 C trim | within 1 % | +0.07 % | trim |
-| trim code | 4 to 59 | 26 | trim |
-| f0 drift after trim, -20 C and 85 C | within 5 % | +3.38 % (-20 C), -4.54 % (85 C) | trim |
-| -3 dB bandwidth after trim | 2 to 4 MHz | 3.03 MHz | trim |
-| gain at f0 after trim | -4 to +1 dB | -1.26 dB | trim |
-| THD, 100 mVpp at f0 | at most -40 dBc | -43.8 dBc | thd |
-| input-referred noise, 1 to 40 MHz | at most 250 uV | 272 uV (missed, pending) | noise |
-| power | at most 9 mW | 7.30 mW | tran |
-| output level error | within 30 mV | -0.7 mV | tran |
-| THD, 200 mVpp (stretch) | at most -46 dBc | -43.8 dBc200 | thd |
-| rejection at 10.0 MHz (stretch) | at least 30 dB | 32.2 dB | trim |
+| Figure | Limit | tt | Worst of five corners | Bench |
+|---|---|---|---|---|
+| f0 at code 26, before trim | within 3 % at tt | -0.24 % | | tran |
+| gain at f0, before trim | -4 to +1 dB | -1.33 dB | +5.45 dB at ff_hot (missed, pending) | tran |
+| f0 after a 27 C trim | within 1 % | -0.24 % | -0.56 % (ff_hot), -0.77 % (mismatch) | trim |
+| trim code | 4 to 59 | 26 | 10 (ss) to 50 (ff_hot, ss_hot_lowrc) | trim |
+| f0 drift after trim, -20 C and 85 C | within 5 % | +3.34 %, -4.52 % | -4.88 % (ss_hot_lowrc) | trim |
+| -3 dB bandwidth after trim | 2 to 4 MHz | 3.04 MHz | 2.77 MHz (ff_hot) | trim |
+| gain at f0 after trim | -4 to +1 dB | -1.38 dB | -1.99 (ss_hot_lowrc) to -0.44 dB (ff_hot) | trim |
+| THD, 100 mVpp at f0 | at most -40 dBc | -43.9 dBc | -40.2 dBc (ss_hot) | thd |
+| input-referred noise, 1 to 40 MHz | at most 250 uV | 273.6 uV, 115 uV of it flicker (missed, pending) | | noise |
+| power | at most 9 mW | 7.30 mW | | tran |
+| output level error | within 30 mV | -0.7 mV | -5.5 mV (mismatch) | tran |
+| OTA step overshoot | at most 15 % | 0 % | 0.03 % | ota_stab |
+| buffer step overshoot | at most 15 % | 0.05 % | 0.15 % | buf_stab |
+| start-up | at most 20 us | 2.7 us | 5.8 us (ss_cold) | startup |
+| OTA headroom (own row, schematic OTA) | at least 50 mV | 112 mV | 77 mV (ss_hot_lowrc) | ota_op |
+| THD, 200 mVpp (stretch) | at most -46 dBc | -35.4 dBc | -32.1 dBc (ss_hot) | thd |
+| rejection at 10.0 MHz (stretch) | at least 30 dB | 32.0 dB | 29.8 dB (ss_hot_lowrc) | trim |
 
-The rows still unmet, at tt or at other corners, stand in signoff/pending with their reasons, and the design notes in doc/notes/ say what was tried. doc/design_review.rst keeps the review's findings and what covers each.
+The drawn OTA lags 3.6 deg at 20 MHz at tt (3.0 to 4.7 deg over the corners), its gm R_E is 0.94 to 0.99 and its noise factor 9 to 13 (ota_stab). The model row model_f0 waits for the model. The rows still unmet stand in signoff/pending with their reasons, and the design notes in doc/notes/ give each attempt. doc/design_review.rst keeps the review's findings and what covers each. runs/crossings.md holds the three crossed corners that the lock does not hold.
+
+`signoff run signoff/ifp_section.toml` signs off the drawn section alone: zero DRC errors in the kit's KLayout deck and in Magic, LVS matched (178 devices), and section_f0_tt -0.26 % on the extraction (SIGNOFF PASS). The section measures 196.2 x 219.0 um, 42,967 um2, and doc/ifp_section.png shows it.
 
 ## Set-up and use
 
-The project needs the tools of the `chip` machine: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Tcl 8.6 with tcllib, and `signoff`, the sign-off command installed on the machine. `signoff run` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs the tools of the `chip` machine: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Tcl 8.6 with tcllib, Magic, Netgen and KLayout, and `signoff`, the sign-off command installed on the machine. `signoff run` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 ```
-make         # every bench at tt without mismatch, then the results table
-make test    # regenerates the bank netlist, runs signoff run on signoff/ifpass.toml, then the Tcl tests
+make         # draws the section, then every bench at tt without mismatch and the results table
+make test    # regenerates the bank netlist, draws the section, runs signoff run on each configuration in signoff/, then the Tcl tests
 ```
 
-`make test-tcl` runs the Tcl tests alone: the trim procedure, the THD reader and the response reader of the trim bench. `make test-trim` and `make test-thd` run one set each. `make corners` runs every bench at every corner with mismatch and copies the table to runs/corners.md.
+`make test` takes about 21 minutes on 8 cores, most of it the thd bench on the extracted section. `make layout` writes build/layout/ifp_section.gds and `make layout-plot` its picture. `make test-tcl` runs the Tcl tests alone: the trim procedure, the THD reader, the response reader of the trim bench and the flicker reader of the noise bench. `make test-trim` and `make test-thd` run one set each. `make corners` runs every bench at every corner with mismatch and copies the table to runs/corners.md, and `make crossings` runs the crossed corners into runs/crossings.md.
+
+Some benches have no row and print figures for design work: `signoff sim signoff/ifpass.toml block_hd` (HD2 and HD3 of one schematic OTA and one buffer at 50 mV peak), `vcm_decoupling` (gain change with each vcm's MIM doubled), `capbank` and `bias`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | ip/ | one subcircuit a file; ifp_capbank.sp is written by ip/gen_capbank.tcl |
-| benches/ | ngspice decks, the trim and THD command benches with their ngspice back end, the THD and response readers |
+| layout/ | Magic scripts of the section and its OTA, which read their sizes from ip/ |
+| benches/ | ngspice decks, the trim and THD command benches with their ngspice back end, the THD, response and flicker readers |
 | trim/ | the production trim procedure (Tcl) |
-| signoff/ | ifpass.toml, the locked ifpass.limits.toml, pending |
-| tests/ | Tcl tests (trim, thd, response), their inputs in cases/, planted faults in faults/ |
-| doc/ | design review table, design notes |
+| signoff/ | ifpass.toml and ifp_section.toml, the locked limits files, pending |
+| crossings/ | the configuration of the crossed corners and its check against signoff/ |
+| runs/ | recorded runs that CI does not make |
+| tests/ | Tcl tests (trim, thd, response, noise), their inputs in cases/, planted faults in faults/ |
+| doc/ | design review table, design notes, the layout picture and its script |
 
 ## Trim procedure
 
