@@ -64,9 +64,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/ifp_section.tcl < /dev/null
 	test -s build/layout/ifp_section.gds
 
-# a picture of the drawn section, build/layout/ifp_section.png
+# the picture of the drawn section that doc/ commits, captioned with the commit it was drawn from
 layout-plot: layout
-	$(PYTHON_EXE) doc/plot_layout.py build/layout/ifp_section.gds build/layout/ifp_section.png
+	$(PYTHON_EXE) doc/plot_layout.py build/layout/ifp_section.gds doc/ifp_section.png
 
 clean:
 	rm -rf build
