@@ -48,7 +48,7 @@ corners: netlists layout
 crossings: netlists layout
 	python3 crossings/check_rows.py
 	mkdir -p build runs
-	command="signoff sim crossings/ifpass_crossings.toml tran trim thd ota_stab ota_op buf_stab startup --samples 0 $(if $(JOBS),-j $(JOBS) )--out build/crossings"; \
+	command="signoff sim crossings/ifpass_crossings.toml tran trim thd ota_stab ota_op lead buf_stab startup --samples 0 $(if $(JOBS),-j $(JOBS) )--out build/crossings"; \
 	$$command > build/crossings.txt 2>&1; status=$$?; \
 	cat build/crossings.txt; \
 	test -s build/crossings/spec/table.md || { echo "make: the crossings run wrote no table"; exit 1; }; \

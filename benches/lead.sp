@@ -1,0 +1,33 @@
+lead: R_z of the section against R_E, from copies of their devices biased as in the filter
+.include ../ip/ifp_bias.sp
+
+.param vdd=1.8
+
+* supply and bias
+vdd vdd 0 {vdd}
+vrefsrc refsrc 0 0.9
+rref refsrc vref 1k
+iref vdd iref 10u
+xbias vdd 0 iref vref vcm1 vcm2 vbn vbp vcn vcp ifp_bias
+
+* The devices of xrz, xrzp1 and xrzp2 in ip/ifp_section.sp and of xre in ip/ifp_ota.sp, each
+* driven by 10 mV from a source that reads its current. The triode sits at vds = 0 in the filter.
+vz zin 0 0
+xrzp1 zin zmid 0 sky130_fd_pr__res_high_po w=5.73 l=0.7
+xrzp2 zin zmid 0 sky130_fd_pr__res_high_po w=5.73 l=0.7
+xrz zmid vbn 0 0 sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=20 ad=63.8 as=63.8 pd=240 ps=240
+vre rein 0 0
+xre rein 0 0 sky130_fd_pr__res_high_po w=2.85 l=5.76
+
+.control
+set num_threads=1
+op
+dc vz 0 0.01 0.01
+let rz_ohm = 0.01/(-i(vz)[1])
+dc vre 0 0.01 0.01
+let re_ohm = 0.01/(-i(vre)[1])
+let rz_ohm = dc1.rz_ohm
+let lead_deg = 180/pi*atan(rz_ohm/re_ohm)
+print rz_ohm re_ohm lead_deg
+.endc
+.end
