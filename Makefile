@@ -48,12 +48,13 @@ corners: netlists layout
 crossings: netlists layout
 	python3 crossings/check_rows.py
 	mkdir -p build runs
+	commit="$$(git describe --always --dirty)"; \
 	command="signoff sim crossings/ifpass_crossings.toml tran trim thd ota_stab ota_op lead buf_stab startup --samples 0 $(if $(JOBS),-j $(JOBS) )--out build/crossings"; \
 	$$command > build/crossings.txt 2>&1; status=$$?; \
 	cat build/crossings.txt; \
 	test -s build/crossings/spec/table.md || { echo "make: the crossings run wrote no table"; exit 1; }; \
 	{ printf '# Crossed corners\n\nMade by `make crossings` at commit %s, which ran\n\n```\n%s\n```\n\nIt exited with %s.\n\n' \
-	    "$$(git describe --always --dirty)" "$$command" "$$status"; \
+	    "$$commit" "$$command" "$$status"; \
 	  cat build/crossings/spec/table.md; \
 	  printf '\n## Figures a corner\n\n```\n'; grep -v '^row ' build/crossings.txt; printf '```\n'; } > runs/crossings.md
 
