@@ -1,9 +1,9 @@
 # Crossed corners
 
-Made by `make crossings` at commit daef559, which ran
+Made by `make crossings` at commit 95a542e, which ran
 
 ```
-signoff sim crossings/ifpass_crossings.toml tran trim thd ota_stab ota_op buf_stab startup --samples 0 -j 6 --out build/crossings
+signoff sim crossings/ifpass_crossings.toml tran trim thd ota_stab ota_op lead buf_stab startup --samples 0 -j 6 --out build/crossings
 ```
 
 It exited with 1.
@@ -49,5 +49,8 @@ startup ff_hot_lowrc_lowv: tlast=2.5632e-06, settle_us=1.5632, vend=0.89892
 ota_op ss_cold_lowrc: headroom_mv=90.791..579.08
 ota_op ff_cold_highrc: headroom_mv=132.61..927.94
 ota_op ff_hot_lowrc_lowv: headroom_mv=51.382..550.92
+lead ss_cold_lowrc: rz_ohm=98.436, re_ohm=668.96, lead_deg=8.3709
+lead ff_cold_highrc: rz_ohm=115.15, re_ohm=895.37, lead_deg=7.3283
+lead ff_hot_lowrc_lowv: rz_ohm=116.94, re_ohm=706.12, lead_deg=9.4033
 Not a sign-off. Schematic of ifp_bias, ifp_buf; runs in build/crossings/spec
 ```

@@ -23,5 +23,21 @@ The triode R_z of attempt 2 is gated by vbn, the gate voltage of an nfet_01v8 at
 
 Attempt 3 shows where the speed came from. Shorter shunts and copies took the lag at 20 MHz down to 1.3 to 1.8 deg, but most of the gain was the PMOS sources at l=0.5, whose current rose to about 370 uA a side because the vbp diode is l=1. With the sources back at 250 uA (3b) the lag was 1.9 to 3.15 deg and the spread before trim was wider than in attempt 2, while the noise factor rose from 12 to 15 to 24 (ota-noise.md). Faster local loops at fixed current cost noise, and the noise row is already missed.
 
+## Tracking of the kept lead
+After trim the lead of a section is atan(R_z/R_E), and it must match the lag of its two OTAs at 20 MHz. The lead bench (`signoff sim signoff/ifpass.toml lead`, and `make crossings` for the crossed corners) builds R_z and R_E from copies of their devices, biased as in the filter. The lag is twice phase20_deg of ota_stab on the extracted section, from the same signoff run and from runs/crossings.md. The gain after trim is the trim bench's.
+
+| Corner | R_z | R_E | lead | lag of two OTAs | gain after trim |
+|---|---|---|---|---|---|
+| tt | 114.1 Ohm | 799 Ohm | 8.13 deg | 7.19 deg | -1.38 dB |
+| ss_cold | 113.1 Ohm | 889 Ohm | 7.26 deg | 6.10 deg | -1.63 dB |
+| ss_hot | 130.2 Ohm | 931 Ohm | 7.96 deg | 8.52 deg | -1.14 dB |
+| ff_hot | 116.9 Ohm | 706 Ohm | 9.40 deg | 9.47 deg | -0.44 dB |
+| ss_hot_lowrc | 115.1 Ohm | 701 Ohm | 9.33 deg | 9.25 deg | -1.99 dB |
+| ss, R and C low, -20 C | 98.4 Ohm | 669 Ohm | 8.37 deg | 6.67 deg | -2.68 dB |
+| ff, R and C high, -20 C | 115.2 Ohm | 895 Ohm | 7.33 deg | 5.75 deg | -1.73 dB |
+| ff, R and C low, 85 C, 1.62 V | 116.9 Ohm | 706 Ohm | 9.40 deg | 9.89 deg | -1.68 dB |
+
+The lead follows the lag to within 1.2 deg at the locked corners and 1.7 deg at the crossings, against a spread of the lag itself of 3.4 and 4.1 deg. The residual is largest when cold, where the triode's share does not fall as fast as the OTAs' lag. The gain after trim also carries gm R_E, which falls to 0.93 and 0.94 at the hot corners with low R and lowers Q there.
+
 ## Status
 The gain row is met. The function row is missed at ff_hot and ss_hot_lowrc, by up to 4.5 dB on the extracted section, and stays in signoff/pending with its best figure. Getting it means a lag at or under 1 deg at 25 MHz with the noise kept, which this topology did not give in three attempts. The residual is set by the passives' spread of f0 before trim, not by the transistors.
