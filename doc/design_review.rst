@@ -129,8 +129,9 @@ the revised plan.
      - R_z is now a triode nfet_01v8 on vbn, which follows 1/gm of the shunts, in series with
        res_high_po, which follows R_E. A faster OTA (shunts and copies at l=0.5) lagged 1.9 to
        3.2 deg and cost noise, so it was not kept. The 1 deg aim at 25 MHz is missed.
-     - ota_stab prints phase20_deg (-3.0 to -4.7) and phase25_deg (-3.8 to -5.9). gain is met,
-       -1.99 to -0.44 dB. function is missed at ff_hot (+5.5 dB) and ss_hot_lowrc (+2.9 dB) and
+     - ota_stab prints phase20_deg (-3.0 to -4.7) and phase25_deg (-3.8 to -5.9). The lead bench
+       shows the lead within 1.2 deg of the two OTAs' lag at the locked corners and 1.7 deg at the
+       crossings (doc/notes/filter-excess-phase.md). gain is met, -1.99 to -0.44 dB. function is missed at ff_hot (+5.5 dB) and ss_hot_lowrc (+2.9 dB) and
        listed with three attempts (doc/notes/filter-excess-phase.md).
    * - L2
      - Noise is 271 uV at tt against 250 uV, with the copies, shunts and PMOS sources on top.

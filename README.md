@@ -66,7 +66,7 @@ make test    # regenerates the bank netlist, draws the section, runs signoff run
 
 `make test` takes about 21 minutes on 8 cores, most of it the thd bench on the extracted section. `make layout` writes build/layout/ifp_section.gds and `make layout-plot` its picture. `make test-tcl` runs the Tcl tests alone: the trim procedure, the THD reader, the response reader of the trim bench and the flicker reader of the noise bench. `make test-trim` and `make test-thd` run one set each. `make corners` runs every bench at every corner with mismatch and copies the table to runs/corners.md, and `make crossings` runs the crossed corners into runs/crossings.md.
 
-Some benches have no row and print figures for design work: `signoff sim signoff/ifpass.toml block_hd` (HD2 and HD3 of one schematic OTA and one buffer at 50 mV peak), `vcm_decoupling` (gain change with each vcm's MIM doubled), `capbank` and `bias`.
+Some benches have no row and print figures for design work: `signoff sim signoff/ifpass.toml block_hd` (HD2 and HD3 of one schematic OTA and one buffer at 50 mV peak), `lead` (R_z against R_E, from copies of their devices), `vcm_decoupling` (gain change with each vcm's MIM doubled), `capbank` and `bias`.
 
 ## Layout of the repository
 
