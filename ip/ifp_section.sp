@@ -10,6 +10,7 @@ xr1 in x vss sky130_fd_pr__res_high_po w=2.85 l=27.16
 xc1 x vss vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
 
 * gyrator: ota1 integrates x onto y, ota2 returns -gm*y to x
+* y is a port only so that ota_stab can hold it at vcm and judge the drawn ota1.
 xota1 vdd vss x vcm y vbp vcn vcp ifp_ota
 xota2 vdd vss vcm y x vbp vcn vcp ifp_ota
 
