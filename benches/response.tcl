@@ -2,6 +2,11 @@
 
 namespace eval ::response {}
 
+proc ::response::Finite {value} {
+    return [expr {[string is double -strict $value] && ![catch {expr {$value > -Inf && $value < Inf}} finite]
+        && $finite}]
+}
+
 # Sweep from an ngspice wrdata file: one frequency and one gain in dB a line, in the file's order.
 # A single line is a sweep too, because the trim back end measures off-grid points one at a time.
 proc ::response::read_file {path} {
@@ -24,8 +29,7 @@ proc ::response::read_file {path} {
             error "response: line $number of $path is not a frequency and a gain: \"$line\""
         }
         foreach value $fields {
-            if {![string is double -strict $value] || [catch {expr {$value > -Inf && $value < Inf}} finite]
-                    || !$finite} {
+            if {![Finite $value]} {
                 error "response: '$value' on line $number of $path is not a finite number"
             }
             lappend pairs [expr {double($value)}]
@@ -45,8 +49,7 @@ proc ::response::checked {pairs} {
     set points {}
     foreach {frequency gain} $pairs {
         foreach value [list $frequency $gain] {
-            if {![string is double -strict $value] || [catch {expr {$value > -Inf && $value < Inf}} finite]
-                    || !$finite} {
+            if {![Finite $value]} {
                 error "response: '$value' is not a finite number"
             }
         }
