@@ -2,9 +2,9 @@
 
 CONFIG := signoff/ifpass.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL := tran trim thd noise ota_stab ota_op buf_stab startup
+TYPICAL := tran trim thd noise model ota_stab ota_op buf_stab startup
 
-.PHONY: all typical test signoff test-tcl test-trim test-thd netlists corners clean
+.PHONY: all typical test signoff test-tcl test-trim test-thd test-model netlists corners clean
 
 all: typical
 
@@ -23,8 +23,13 @@ netlists:
 test: netlists layout signoff test-tcl
 
 # every configuration in signoff/ runs whole, and each verdict counts
+# The commit is written beside each run folder, so that the records and plots made from it can name it.
 signoff:
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/signoff
+	status=0; for config in $(CONFIGS); do \
+	    git describe --always --dirty > build/signoff/$$(basename $$config .toml).commit; \
+	    signoff run $$config || status=1; \
+	done; exit $$status
 
 test-tcl:
 	tclsh tests/all.tcl
@@ -34,6 +39,9 @@ test-trim:
 
 test-thd:
 	tclsh tests/all.tcl thd
+
+test-model:
+	tclsh tests/all.tcl model model_fit
 
 # longer sweeps, outside CI; results go to runs/
 corners: netlists layout
@@ -68,6 +76,15 @@ layout:
 # the picture of the drawn section that doc/ commits, captioned with the commit it was drawn from
 layout-plot: layout
 	$(PYTHON_EXE) doc/plot_layout.py build/layout/ifp_section.gds doc/ifp_section.png
+
+# records too long for CI, from the model with the parameters of the last signoff run
+.PHONY: records datasheet
+records:
+	tclsh models/records.tcl build/signoff/ifpass runs
+
+# the datasheet's plots from the last signoff run and the records
+datasheet: records layout-plot
+	tclsh doc/plot_datasheet.tcl build/signoff/ifpass runs doc
 
 clean:
 	rm -rf build

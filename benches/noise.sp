@@ -46,6 +46,10 @@ print gain_f0_db
 * output noise, integrated
 * The per-device table below also feeds benches/noise_flicker.tcl, which sums its 1/f terms.
 noise v(vout) vsig lin 391 1e6 40e6 1
+
+* spectral densities for the datasheet, in V/sqrt(Hz)
+setplot noise1
+wrdata noise_density.txt onoise_spectrum inoise_spectrum
 setplot noise2
 let vn_out_uv = 1e6*onoise_total
 print vn_out_uv

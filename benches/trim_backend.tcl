@@ -13,8 +13,8 @@ namespace eval ::trim_backend {
     variable levels {ifp_section ifpass}
     variable includes {}
 
-    # One ngspice run a code and temperature covers this 0.5 MHz grid, so the coarse and
-    # fine sweeps of the trim and its verification cost a single model load.
+    # The first run at a code and temperature covers this 0.5 MHz grid and so the coarse
+    # sweep. The fine window, centred on the coarse estimate, costs a second run.
     variable grid_start 12.0e6
     variable grid_stop 32.0e6
     variable grid_points 41
@@ -184,12 +184,15 @@ proc ::trim_backend::Run {name temp code analyses} {
 # One ngspice batch run of the testbench with these control lines
 proc ::trim_backend::simulate {name temp code control {source "DC 0.9 AC 1"}} {
     variable run_dir
-    variable runs
-
     set deck [file join $run_dir $name.sp]
-    set log [file join $run_dir $name.log]
     WriteDeck $deck $temp $code $control $source
+    run_deck $deck
+}
 
+# One ngspice batch run of a written deck, its log beside it. Any error line in the log fails it.
+proc ::trim_backend::run_deck {deck} {
+    variable runs
+    set log [file rootname $deck].log
     incr runs
     set failed [catch {exec ngspice -b -o $log $deck 2>@1} output]
     set text {}
@@ -208,7 +211,7 @@ proc ::trim_backend::simulate {name temp code control {source "DC 0.9 AC 1"}} {
         if {[llength $problems] == 0} {
             set problems [list "ngspice exited with an error"]
         }
-        error "ngspice run $name failed (see $log): [join [lsort -unique $problems] {; }]"
+        error "ngspice run [file tail [file rootname $deck]] failed (see $log): [join [lsort -unique $problems] {; }]"
     }
 }
 
@@ -231,14 +234,16 @@ proc ::trim_backend::Measure {temp code frequencies} {
         array unset cache $temp,$code,*
     }
 
+    # A frequency listed more than once is simulated once, because ngspice repeats exactly
     set missing {}
-    foreach frequency $frequencies {
+    foreach frequency [lsort -real -unique $frequencies] {
         if {![info exists cache($temp,$code,[Key $frequency])]} {
             lappend missing $frequency
         }
     }
 
-    # Grid on the first visit, single points for anything off it
+    # Grid on the first visit. Anything off it is one linear sweep when evenly spaced (the fine
+    # window), or single points.
     if {[llength $missing] > 0} {
         set name [format trim_t%s_c%02d_r%d [TempTag $temp] $code $runs]
         set analyses {}
@@ -247,15 +252,24 @@ proc ::trim_backend::Measure {temp code frequencies} {
             lappend analyses [list "lin $grid_points $grid_start $grid_stop" [file join $run_dir $name.grid.txt]]
         }
         set step [expr {($grid_stop - $grid_start) / ($grid_points - 1)}]
-        set index 0
+        set off_grid {}
         foreach frequency $missing {
             set offset [expr {($frequency - $grid_start) / $step}]
             if {$with_grid && $frequency >= $grid_start && $frequency <= $grid_stop
                     && abs($offset - round($offset)) < 1e-9} {
                 continue
             }
-            lappend analyses [list "lin 1 $frequency $frequency" [file join $run_dir $name.point$index.txt]]
-            incr index
+            lappend off_grid $frequency
+        }
+        if {[Even $off_grid]} {
+            lappend analyses [list "lin [llength $off_grid] [lindex $off_grid 0] [lindex $off_grid end]"\
+                [file join $run_dir $name.window.txt]]
+        } else {
+            set index 0
+            foreach frequency $off_grid {
+                lappend analyses [list "lin 1 $frequency $frequency" [file join $run_dir $name.point$index.txt]]
+                incr index
+            }
         }
         foreach pairs [Run $name $temp $code $analyses] {
             foreach {frequency gain} $pairs {
@@ -273,6 +287,22 @@ proc ::trim_backend::Measure {temp code frequencies} {
         lappend gains $cache($key)
     }
     return $gains
+}
+
+# Three or more ascending frequencies evenly spaced to within 0.1 Hz
+proc ::trim_backend::Even {frequencies} {
+    set count [llength $frequencies]
+    if {$count < 3} {
+        return 0
+    }
+    set first [lindex $frequencies 0]
+    set step [expr {([lindex $frequencies end] - $first) / ($count - 1)}]
+    for {set index 0} {$index < $count} {incr index} {
+        if {abs([lindex $frequencies $index] - $first - $index * $step) > 0.1} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # Dense sweep at one code: returns frequency gain pairs

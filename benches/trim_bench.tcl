@@ -9,13 +9,23 @@ if {![string is double -strict $corner_temp]} {
     ::trim_backend::fail "corner temperature '$corner_temp' is not a number"
 }
 
-# Trim at 27 C
-if {[catch {::ifpass_trim::trim [::trim_backend::measurer 27]} result]} {
+# Trim at 27 C, with its record in the run folder
+set part ifpass
+foreach name {SIGNOFF_CORNER SIGNOFF_SEED} {
+    if {[info exists ::env($name)] && $::env($name) ne {}} {
+        append part _$::env($name)
+    }
+}
+set record [file join [pwd] trim_record.csv]
+file delete $record
+if {[catch {::ifpass_trim::trim [::trim_backend::measurer 27] -part $part -record $record} result]} {
     ::trim_backend::fail $result
 }
 set code [dict get $result code]
 set f0_estimate [dict get $result f0_hz]
 puts stderr "trim bench: codes measured [dict get $result codes]"
+puts stderr [format "trim bench: guard band %.3f %% on %d readings a frequency, record in %s"\
+    [dict get $result guard_pct] [dict get $result readings] [file tail $record]]
 
 # One dense sweep at the trimmed code for each temperature: 27 C for f0 after trim, -20 and
 # 85 C for the drift, and the corner's own for the response. The 10 kHz grid holds 10.0 MHz exactly.

@@ -76,3 +76,68 @@ proc ::synthetic::Drifting {untrimmed shift code frequencies} {
     }
     return [gains $f0 $frequencies]
 }
+
+# Seeded Gaussian noise: a 48-bit linear congruential generator (the drand48 constants)
+# and the Box-Muller transform, so a seed gives the same readings on any Tcl
+proc ::synthetic::seed {value} {
+    variable state [expr {(($value << 16) | 0x330E) & 0xFFFFFFFFFFFF}]
+}
+
+proc ::synthetic::uniform {} {
+    variable state
+    set state [expr {(0x5DEECE66D * $state + 0xB) & 0xFFFFFFFFFFFF}]
+    return [expr {($state + 0.5) / 2.0 ** 48}]
+}
+
+proc ::synthetic::normal {} {
+    return [expr {sqrt(-2.0 * log([uniform])) * cos(2.0 * acos(-1.0) * [uniform])}]
+}
+
+# Every reading gets its own noise of sigma dB
+proc ::synthetic::noisy {untrimmed sigma {slope 0.0124}} {
+    return [list ::synthetic::Noisy $untrimmed $slope $sigma]
+}
+
+proc ::synthetic::Noisy {untrimmed slope sigma code frequencies} {
+    lappend ::synthetic::calls $code
+    set gains {}
+    foreach gain [gains [f0 $untrimmed $slope $code] $frequencies] {
+        lappend gains [expr {$gain + $sigma * [normal]}]
+    }
+    return $gains
+}
+
+# Untrimmed f0 that puts one code a fraction off 20.0 MHz
+proc ::synthetic::untrimmed_for {code offset {slope 0.0124}} {
+    return [expr {20.0e6 * (1.0 + $offset) * (1.0 + $slope * ($code - 26))}]
+}
+
+# Adds +amplitude and -amplitude to alternate readings of every reply
+proc ::synthetic::jagged {untrimmed amplitude} {
+    return [list ::synthetic::Jagged $untrimmed $amplitude]
+}
+
+proc ::synthetic::Jagged {untrimmed amplitude code frequencies} {
+    set gains {}
+    set sign 1.0
+    foreach gain [gains [f0 $untrimmed 0.0124 $code] $frequencies] {
+        lappend gains [expr {$gain + $sign * $amplitude}]
+        set sign [expr {-$sign}]
+    }
+    return $gains
+}
+
+# Wraps a callback and keeps every reading it returned in ::synthetic::readings as
+# {code frequency gain} triples
+proc ::synthetic::logged {measure} {
+    set ::synthetic::readings {}
+    return [list ::synthetic::Logged $measure]
+}
+
+proc ::synthetic::Logged {measure code frequencies} {
+    set gains [{*}$measure $code $frequencies]
+    foreach frequency $frequencies gain $gains {
+        lappend ::synthetic::readings [list $code $frequency $gain]
+    }
+    return $gains
+}

@@ -1,0 +1,164 @@
+# ifpass model bench for signoff: the model's parameters from one section, then the model against the whole filter
+
+set root [pwd]
+source [file join $root trim ifpass_trim.tcl]
+source [file join $root benches trim_backend.tcl]
+source [file join $root benches thd_reader.tcl]
+source [file join $root benches model_fit.tcl]
+
+set corner_temp [::trim_backend::start "model bench" $root]
+
+# The section is characterised at two codes either side of the nominal one, so that the model's
+# f0 at code 26 rests on its trim law and not on a run at that code.
+set code_a 10
+set code_b 42
+set code 26
+set sweep {5.0e6 45.0e6 1601}
+set amplitudes {0.05 0.1}
+
+# One section at a code set by parameters, so that alterparam and reset step the code
+# within one run, keeping the sample's mismatch
+proc section_deck {path control} {
+    set lines [list "* ifpass model bench: one section driven through R_d and loaded by its buffer"]
+    lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
+    foreach level $::trim_backend::includes {
+        lappend lines ".include $level"
+    }
+    lappend lines {}
+
+    lappend lines "Vdd vdd 0 {vdd}"
+    lappend lines "Vref_source vref_source 0 0.9" "Rref vref_source vref 1k" "Iref 0 iref DC 10u"
+    lappend lines "Xbias vdd 0 iref vref vcm1 vcm2 vbn vbp vcn vcp ifp_bias"
+    lappend lines "Vsource source 0 DC 0.9 AC 1 SIN(0.9 0 20e6)" "Rdriver source in 290"
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines ".param bit$bit=0" "Vtrim$bit trim${bit}_source 0 {vdd*bit$bit}" "Rtrim$bit trim${bit}_source trim$bit 1k"
+    }
+    lappend lines "Xsection vdd 0 in x y vcm1 vbn vbp vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 ifp_section"
+    lappend lines "Xbuffer vdd 0 x out vcm1 vbp ifp_buf"
+    lappend lines "Cload out 0 1p" "Rload out vload 20k" "Vload vload 0 0.9"
+    lappend lines {}
+
+    lappend lines .control "set num_threads=1" "set wr_singlescale" {*}$control quit .endc .end
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc code_lines {code} {
+    set lines {}
+    for {set bit 0} {$bit < 6} {incr bit} {
+        lappend lines "alterparam bit$bit=[expr {($code >> $bit) & 1}]"
+    }
+    lappend lines reset
+    return $lines
+}
+
+proc run_section {name control} {
+    set deck [file join [pwd] $name.sp]
+    section_deck $deck $control
+    if {[catch {::trim_backend::run_deck $deck} message]} {
+        ::trim_backend::fail $message
+    }
+}
+
+# Section response at three codes
+set control {}
+foreach section_code [list $code_a $code_b $code] {
+    lappend control {*}[code_lines $section_code]
+    lappend control "ac lin [lindex $sweep 2] [lindex $sweep 0] [lindex $sweep 1]"
+    lappend control "let gain = vdb(out) - vdb(source)"
+    lappend control "wrdata [file join [pwd] section_c$section_code.txt] gain"
+}
+run_section section_ac $control
+foreach section_code [list $code_a $code_b $code] {
+    if {[catch {
+        set figures [::response::figures [::response::read_file section_c$section_code.txt] 10.0e6]
+        set section($section_code) [::model_fit::section $figures]
+    } message]} {
+        ::trim_backend::fail "section at code $section_code: $message"
+    }
+}
+
+# Section tones at f0 of code 26, 20 periods after 0.5 us, which is seven of the section's
+# time constants Q/(pi f0)
+set tone_f0 [dict get $section($code) f0_hz]
+set tone_stop [expr {0.5e-6 + 20.0 / $tone_f0}]
+set control [code_lines $code]
+foreach amplitude $amplitudes {
+    lappend control "alter @vsource\[sin\] = \[ 0.9 $amplitude $tone_f0 \]"
+    lappend control "tran 0.1n $tone_stop 0 0.1n"
+    lappend control "wrdata [file join [pwd] section_tone$amplitude.txt] v(out)"
+}
+run_section section_tone $control
+set levels {}
+foreach amplitude $amplitudes {
+    if {[catch {::thd_reader::analyse section_tone$amplitude.txt $tone_f0 $tone_stop 20} result]} {
+        ::trim_backend::fail "section tone of $amplitude V: $result"
+    }
+    lappend levels [list $amplitude [dict get $result hd2_dbc] [dict get $result hd3_dbc]]
+}
+
+# Parameters, written where the records and the datasheet find them
+set q26 [dict get $section($code) q]
+if {[catch {::model_fit::distortion $q26 $levels} distortion]} {
+    ::trim_backend::fail $distortion
+}
+set parameters [dict create VCM 0.9 \
+    CODE_A $code_a F0_A_HZ [dict get $section($code_a) f0_hz] Q_A [dict get $section($code_a) q] GAIN_A [dict get $section($code_a) gain] \
+    CODE_B $code_b F0_B_HZ [dict get $section($code_b) f0_hz] Q_B [dict get $section($code_b) q] GAIN_B [dict get $section($code_b) gain] \
+    A2 [dict get $distortion a2] A3 [dict get $distortion a3]]
+::model_fit::write_parameters model_parameters.txt $parameters
+
+# Whole filter on transistors at code 26, f0 by the same estimator
+if {[catch {::response::centre [::trim_backend::sweep $corner_temp $code 5.0e6 40.0e6 3501]} filter_f0]} {
+    ::trim_backend::fail "whole filter at code $code: $filter_f0"
+}
+
+# The model in Icarus
+set overrides {}
+dict for {name value} $parameters {
+    lappend overrides -Pifpass_probe.$name=[format %.9g $value]
+}
+if {[catch {exec iverilog -g2012 -s ifpass_probe {*}$overrides -o probe.vvp \
+        [file join $root models ifpass.sv] [file join $root models ifpass_probe.sv] 2>@1} message]} {
+    ::trim_backend::fail "iverilog: $message"
+}
+proc probe {args} {
+    if {[catch {exec vvp -n probe.vvp {*}$args 2>@1} message]} {
+        ::trim_backend::fail "vvp $args: $message"
+    }
+}
+probe +mode=response +code=$code +fstart=5e6 +fstop=40e6 +points=1401 +out=model_response.txt
+if {[catch {::response::centre [::response::read_file model_response.txt]} model_f0]} {
+    ::trim_backend::fail "model response: $model_f0"
+}
+# The model's tones settle for 2 us, because 1 us leaves an HD2 floor near -90 dBc
+set model_stop [expr {2.0e-6 + 20.0 / $model_f0}]
+foreach amplitude $amplitudes {
+    probe +mode=tone +code=$code +frequency=$model_f0 +amplitude=$amplitude +stop=$model_stop +out=model_tone$amplitude.txt
+    if {[catch {::thd_reader::analyse model_tone$amplitude.txt $model_f0 $model_stop 20} model($amplitude)]} {
+        ::trim_backend::fail "model tone of $amplitude V: $model($amplitude)"
+    }
+}
+
+# Figures
+set law [expr {1.0 / (1.0 / [dict get $section($code_a) f0_hz] + ($code - $code_a) \
+    * (1.0 / [dict get $section($code_b) f0_hz] - 1.0 / [dict get $section($code_a) f0_hz]) / ($code_b - $code_a))}]
+puts [format "f0_err_pct = %.4f" [expr {100.0 * ($model_f0 / $filter_f0 - 1.0)}]]
+puts [format "filter_f0_mhz = %.4f" [expr {$filter_f0 / 1e6}]]
+puts [format "model_f0_mhz = %.4f" [expr {$model_f0 / 1e6}]]
+puts [format "section_law_err_pct = %.4f" [expr {100.0 * ($law / [dict get $section($code) f0_hz] - 1.0)}]]
+puts [format "section_q = %.4f" $q26]
+puts [format "section_gain_db = %.4f" [expr {20.0 * log10([dict get $section($code) gain])}]]
+foreach level $levels suffix {{} 200} {
+    lassign $level amplitude hd2 hd3
+    puts [format "section_hd2%s_dbc = %.3f" $suffix $hd2]
+    puts [format "section_hd3%s_dbc = %.3f" $suffix $hd3]
+}
+puts [format "a2_per_v = %.5g" [dict get $distortion a2]]
+puts [format "a3_per_v2 = %.5g" [dict get $distortion a3]]
+foreach amplitude $amplitudes suffix {{} 200} {
+    foreach figure {thd hd2 hd3} {
+        puts [format "model_%s%s_dbc = %.3f" $figure $suffix [dict get $model($amplitude) ${figure}_dbc]]
+    }
+}

@@ -1,0 +1,5 @@
+* ss_cold
+.param MC_MM_SWITCH=0
+.option seed=1 reltol=1e-4
+.temp -20
+.param vdd=1.62
