@@ -8,19 +8,20 @@ source [file join $root benches model_fit.tcl]
 
 set corner_temp [::trim_backend::start "model bench" $root]
 
-# The section is characterised at two codes either side of the nominal one, so that the model's
-# f0 at code 26 rests on its trim law and not on a run at that code.
-set code_a 10
-set code_b 42
-set code 26
+# The model is compared with the transistors at the code nearest 20.0 MHz at 27 C, where the
+# product runs after its trim. Codes 10 and 42 at 27 C find it. Two codes 12 either side of it
+# characterise the section at the corner, so that the model's f0 there rests on its trim law
+# and not on a run at that code.
+set find_codes {10 42}
+set spread 12
 set sweep {5.0e6 45.0e6 1601}
 set amplitudes {0.05 0.1}
 
 # One section at a code set by parameters, so that alterparam and reset step the code
 # within one run, keeping the sample's mismatch
-proc section_deck {path control} {
+proc section_deck {path header control} {
     set lines [list "* ifpass model bench: one section driven through R_d and loaded by its buffer"]
-    lappend lines ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"
+    lappend lines ".include $header" ".include $::env(SIGNOFF_NETLIST)"
     foreach level $::trim_backend::includes {
         lappend lines ".include $level"
     }
@@ -53,54 +54,81 @@ proc code_lines {code} {
     return $lines
 }
 
-proc run_section {name control} {
+proc run_section {name control {header {}}} {
+    if {$header eq {}} {
+        set header $::env(SIGNOFF_HEADER)
+    }
     set deck [file join [pwd] $name.sp]
-    section_deck $deck $control
+    section_deck $deck $header $control
     if {[catch {::trim_backend::run_deck $deck} message]} {
         ::trim_backend::fail $message
     }
 }
 
-# Section response at three codes
-set control {}
-foreach section_code [list $code_a $code_b $code] {
-    lappend control {*}[code_lines $section_code]
-    lappend control "ac lin [lindex $sweep 2] [lindex $sweep 0] [lindex $sweep 1]"
-    lappend control "let gain = vdb(out) - vdb(source)"
-    lappend control "wrdata [file join [pwd] section_c$section_code.txt] gain"
-}
-run_section section_ac $control
-foreach section_code [list $code_a $code_b $code] {
-    if {[catch {
-        set figures [::response::figures [::response::read_file section_c$section_code.txt] 10.0e6]
-        set section($section_code) [::model_fit::section $figures]
-    } message]} {
-        ::trim_backend::fail "section at code $section_code: $message"
-    }
+proc ac_lines {code name} {
+    set lines [code_lines $code]
+    lappend lines "ac lin [lindex $::sweep 2] [lindex $::sweep 0] [lindex $::sweep 1]"
+    lappend lines "let gain = vdb(out) - vdb(source)"
+    lappend lines "wrdata [file join [pwd] ${name}_c$code.txt] gain"
+    return $lines
 }
 
-# Section tones at f0 of code 26, 20 periods after 0.5 us, which is seven of the section's
-# time constants Q/(pi f0)
+proc section_at {code name} {
+    if {[catch {
+        set figures [::response::figures [::response::read_file ${name}_c$code.txt] 10.0e6]
+        set section [::model_fit::section $figures]
+    } message]} {
+        ::trim_backend::fail "section at code $code: $message"
+    }
+    return $section
+}
+
+# The code nearest 20.0 MHz at 27 C
+set control {}
+foreach find_code $find_codes {
+    lappend control {*}[ac_lines $find_code find]
+}
+run_section find $control [::trim_backend::HeaderAt 27]
+lassign $find_codes low high
+set low_f0 [dict get [section_at $low find] f0_hz]
+set high_f0 [dict get [section_at $high find] f0_hz]
+if {[catch {::model_fit::nearest_code $low $low_f0 $high $high_f0 20.0e6 4 59} code]} {
+    ::trim_backend::fail $code
+}
+set code_a [expr {max(0, $code - $spread)}]
+set code_b [expr {min(63, $code + $spread)}]
+
+# The section at both codes and at the code itself
+set control {}
+foreach section_code [list $code_a $code_b $code] {
+    lappend control {*}[ac_lines $section_code section]
+}
+run_section section $control
+foreach section_code [list $code_a $code_b $code] {
+    set section($section_code) [section_at $section_code section]
+}
+
+# Tones at the section's f0, 20 periods after 0.5 us, which is seven of its time constants Q/(pi f0)
 set tone_f0 [dict get $section($code) f0_hz]
 set tone_stop [expr {0.5e-6 + 20.0 / $tone_f0}]
 set control [code_lines $code]
 foreach amplitude $amplitudes {
     lappend control "alter @vsource\[sin\] = \[ 0.9 $amplitude $tone_f0 \]"
     lappend control "tran 0.1n $tone_stop 0 0.1n"
-    lappend control "wrdata [file join [pwd] section_tone$amplitude.txt] v(out)"
+    lappend control "wrdata [file join [pwd] tone$amplitude.txt] v(out)"
 }
-run_section section_tone $control
+run_section tone $control
 set levels {}
 foreach amplitude $amplitudes {
-    if {[catch {::thd_reader::analyse section_tone$amplitude.txt $tone_f0 $tone_stop 20} result]} {
+    if {[catch {::thd_reader::analyse tone$amplitude.txt $tone_f0 $tone_stop 20} result]} {
         ::trim_backend::fail "section tone of $amplitude V: $result"
     }
     lappend levels [list $amplitude [dict get $result hd2_dbc] [dict get $result hd3_dbc]]
 }
 
 # Parameters, written where the records and the datasheet find them
-set q26 [dict get $section($code) q]
-if {[catch {::model_fit::distortion $q26 $levels} distortion]} {
+set q [dict get $section($code) q]
+if {[catch {::model_fit::distortion $q $levels} distortion]} {
     ::trim_backend::fail $distortion
 }
 set parameters [dict create VCM 0.9 \
@@ -108,8 +136,9 @@ set parameters [dict create VCM 0.9 \
     CODE_B $code_b F0_B_HZ [dict get $section($code_b) f0_hz] Q_B [dict get $section($code_b) q] GAIN_B [dict get $section($code_b) gain] \
     A2 [dict get $distortion a2] A3 [dict get $distortion a3]]
 ::model_fit::write_parameters model_parameters.txt $parameters
+::model_fit::write_parameters model_code.txt [dict create CODE $code]
 
-# Whole filter on transistors at code 26, f0 by the same estimator
+# Whole filter on transistors at the same code, f0 by the same estimator
 if {[catch {::response::centre [::trim_backend::sweep $corner_temp $code 5.0e6 40.0e6 3501]} filter_f0]} {
     ::trim_backend::fail "whole filter at code $code: $filter_f0"
 }
@@ -142,13 +171,13 @@ foreach amplitude $amplitudes {
 }
 
 # Figures
-set law [expr {1.0 / (1.0 / [dict get $section($code_a) f0_hz] + ($code - $code_a) \
-    * (1.0 / [dict get $section($code_b) f0_hz] - 1.0 / [dict get $section($code_a) f0_hz]) / ($code_b - $code_a))}]
+set law [::model_fit::law_f0 $code_a [dict get $section($code_a) f0_hz] $code_b [dict get $section($code_b) f0_hz] $code]
 puts [format "f0_err_pct = %.4f" [expr {100.0 * ($model_f0 / $filter_f0 - 1.0)}]]
 puts [format "filter_f0_mhz = %.4f" [expr {$filter_f0 / 1e6}]]
 puts [format "model_f0_mhz = %.4f" [expr {$model_f0 / 1e6}]]
 puts [format "section_law_err_pct = %.4f" [expr {100.0 * ($law / [dict get $section($code) f0_hz] - 1.0)}]]
-puts [format "section_q = %.4f" $q26]
+puts "code = $code"
+puts [format "section_q = %.4f" $q]
 puts [format "section_gain_db = %.4f" [expr {20.0 * log10([dict get $section($code) gain])}]]
 foreach level $levels suffix {{} 200} {
     lassign $level amplitude hd2 hd3

@@ -32,6 +32,46 @@ proc ::model_fit::section {figures} {
     return [dict create f0_hz $f0 q [expr {$f0 / $bandwidth}] gain [expr {10.0 ** ($gain_db / 20.0)}]]
 }
 
+# f0 at code by the banks' law, 1/f0 linear in the code through two characterised codes
+proc ::model_fit::law_f0 {code_a f0_a code_b f0_b code} {
+    foreach value [list $code_a $code_b $code] {
+        Finite $value "the code"
+    }
+    if {$code_a == $code_b} {
+        error "model_fit: the law needs two different codes, got $code_a twice"
+    }
+    set inverse_a [expr {1.0 / [Positive $f0_a "f0 at code $code_a"]}]
+    set inverse_b [expr {1.0 / [Positive $f0_b "f0 at code $code_b"]}]
+    set inverse [expr {$inverse_a + ($code - $code_a) * ($inverse_b - $inverse_a) / ($code_b - $code_a)}]
+    if {!($inverse > 0.0)} {
+        error "model_fit: the law gives no positive f0 at code $code"
+    }
+    return [expr {1.0 / $inverse}]
+}
+
+# The code from low to high whose f0 by the law lies nearest target_hz
+proc ::model_fit::nearest_code {code_a f0_a code_b f0_b target_hz low high} {
+    set target_hz [Positive $target_hz "the target"]
+    set best {}
+    for {set code $low} {$code <= $high} {incr code} {
+        if {[catch {law_f0 $code_a $f0_a $code_b $f0_b $code} f0]} {
+            if {[string match "*no positive f0*" $f0]} {
+                continue
+            }
+            error $f0
+        }
+        set distance [expr {abs(log($f0 / $target_hz))}]
+        if {$best eq {} || $distance < $best_distance} {
+            set best $code
+            set best_distance $distance
+        }
+    }
+    if {$best eq {}} {
+        error "model_fit: no code from $low to $high has a positive f0 by the law"
+    }
+    return $best
+}
+
 # Harmonic n of a section's output relative to its fundamental, for the same input level
 proc ::model_fit::rolloff {q n} {
     return [expr {1.0 / sqrt(1.0 + $q * $q * ($n - 1.0 / $n) ** 2)}]

@@ -179,8 +179,12 @@ the revised plan.
      - On test-floor data a repeated frequency or a few tenths of a dB of noise breaks the peak fit
        and the verification.
      - serious
-     - Not built yet; it comes with the finished trim procedure.
-     - signoff/pending: trim-test-floor.
+     - trim/ifpass_trim.tcl states a repeatability of 0.1 dB a reading (one standard
+       deviation), fits a least-squares parabola over nine points 0.25 MHz apart, averages the
+       readings of a frequency listed more than once and weighs the mean by their count, and
+       refuses readings that scatter about a fit beyond three times the stated figure.
+     - tests/trim: trim.test (repeated frequencies, the guard band), noise.test (seeded noise
+       at and beyond 0.1 dB), record.test and tester.test; 76 cases pass, none listed as a miss.
    * - L9
      - The off units' bottom plates float near 0 V on switch leakage.
      - minor
@@ -199,8 +203,15 @@ the revised plan.
      - Half the step, the estimate, the centre offset and a guard band of a few tenths of a dB do
        not fit in 1 %, so the trim would refuse good parts.
      - serious
-     - Not built yet; it comes with the finished trim procedure.
-     - signoff/pending: trim-test-floor. f0_trim is met at every corner (worst -0.56 %).
+     - Half step 0.80 % + estimate 0.03 % + peak to -3 dB centre 0.07 % + guard band 0.10 % at
+       a 1.6 % step, which leaves 0.1 dB a reading. The verification accepts within 1 % less
+       the guard band and the centre offset, and a verified f0 within that band either side of
+       the limit is measured again with 25 readings a frequency before the code is accepted or
+       refused. The bank's step at code 10 is 1.8 % at ss_cold, so there the four terms add to
+       1.05 % and parts whose best code lands more than 0.88 % off are refused, never returned
+       (doc/notes/trim-slow-end-step.md). A smaller unit capacitor was not taken.
+     - noise.test: 120 of 120 parts whose best code is 0.75 to 0.8 % off at the slow end are
+       returned within 1 %, 106 of them after repeated readings. f0_trim at every corner.
    * - D2
      - A lighter shunt gate raises flicker as fast as it buys speed.
      - serious
@@ -223,8 +234,10 @@ the revised plan.
    * - D5
      - The model's one cubic term makes odd harmonics only, while the filter's distortion is HD2.
      - serious
-     - Not built yet; it comes with the model.
-     - signoff/pending: model.
+     - models/ifpass.sv has a quadratic and a cubic term at each section's input, fitted from
+       HD2 and HD3 of a tone at 100 and 200 mVpp on the extracted section (benches/model_fit.tcl).
+     - The model bench prints model_thd_dbc and model_thd200_dbc beside the section's own
+       figures; the datasheet sets them beside the thd bench's.
    * - D6
      - Drift divided a peak-fit f0 by a -3 dB-centre f0.
      - minor

@@ -9,7 +9,6 @@ source [file join $root benches model_fit.tcl]
 namespace eval ::records {
     variable corners {tt ss_cold ss_hot ff_hot ss_hot_lowrc}
     variable names {VCM CODE_A F0_A_HZ Q_A GAIN_A CODE_B F0_B_HZ Q_B GAIN_B A2 A3}
-    variable nominal_code 26
     variable amplitudes_mvpp {20 40 60 80 100 120 140 160 180 200 220 240 260 280 300}
 
     # response sweep of each code, around the f0 of the trim law
@@ -77,16 +76,24 @@ proc ::records::parameters {run corner} {
     return $parameters
 }
 
-# f0 that the model's law gives at a code: 1/f0 linear in the code through the two characterised codes
+# f0 that the model's law gives at a code
 proc ::records::law_f0 {parameters code} {
-    set fraction [expr {($code - [dict get $parameters CODE_A]) \
-        / double([dict get $parameters CODE_B] - [dict get $parameters CODE_A])}]
-    set inverse [expr {1.0 / [dict get $parameters F0_A_HZ] \
-        + $fraction * (1.0 / [dict get $parameters F0_B_HZ] - 1.0 / [dict get $parameters F0_A_HZ])}]
-    if {!($inverse > 0.0)} {
-        error "the trim law gives no positive f0 at code $code"
+    return [::model_fit::law_f0 [dict get $parameters CODE_A] [dict get $parameters F0_A_HZ] \
+        [dict get $parameters CODE_B] [dict get $parameters F0_B_HZ] $code]
+}
+
+# The code of the model bench's comparison, nearest 20.0 MHz at 27 C, from its model_code.txt
+proc ::records::tone_code {run corner} {
+    set path [file join $run spec model $corner model_code.txt]
+    set entries [::model_fit::read_parameters $path]
+    if {[dict keys $entries] ne "CODE"} {
+        error "$path holds [dict keys $entries], not CODE alone"
     }
-    return [expr {1.0 / $inverse}]
+    set code [dict get $entries CODE]
+    if {$code != round($code) || $code < 4 || $code > 59} {
+        error "the code $code in $path is not a whole code from 4 to 59"
+    }
+    return [expr {int(round($code))}]
 }
 
 proc ::records::compile {parameters folder} {
@@ -144,25 +151,27 @@ proc ::records::thd {probe folder code frequency amplitude_mvpp} {
     return $figures
 }
 
-# Trim curve and THD rows of one corner
+# Trim curve and THD rows of one corner. The tones go at the model bench's code, nearest 20.0 MHz
+# at 27 C, where the product runs after trim.
 proc ::records::corner {run corner folder} {
-    variable nominal_code
     variable amplitudes_mvpp
     set parameters [parameters $run $corner]
     set probe [compile $parameters $folder]
 
     set trim_rows {}
+    set curve [dict create]
     for {set code 0} {$code < 64} {incr code} {
-        set f0($code) [f0 $probe $folder $parameters $code]
-        lappend trim_rows [format "%s,%d,%.6f" $corner $code $f0($code)]
+        dict set curve $code [f0 $probe $folder $parameters $code]
+        lappend trim_rows [format "%s,%d,%.6f" $corner $code [dict get $curve $code]]
     }
 
+    set code [tone_code $run $corner]
     set thd_rows {}
     foreach amplitude $amplitudes_mvpp {
-        lassign [thd $probe $folder $nominal_code $f0($nominal_code) $amplitude] thd hd2 hd3
+        lassign [thd $probe $folder $code [dict get $curve $code] $amplitude] thd hd2 hd3
         lappend thd_rows [format "%s,%d,%.3f,%.3f,%.3f" $corner $amplitude $thd $hd2 $hd3]
     }
-    return [list $trim_rows $thd_rows]
+    return [list $trim_rows $thd_rows $code]
 }
 
 proc ::records::Checkout {} {
@@ -191,7 +200,6 @@ proc ::records::main {arguments} {
     variable corners
     variable points
     variable span
-    variable nominal_code
     variable settle_s
     variable periods
     global root
@@ -223,6 +231,7 @@ proc ::records::main {arguments} {
     set commit [read_commit $run]
     foreach corner $chosen {
         parameters $run $corner
+        tone_code $run $corner
     }
 
     set folder [file join $root build records.[pid]]
@@ -230,12 +239,14 @@ proc ::records::main {arguments} {
     file mkdir $folder
     set trim_rows {}
     set thd_rows {}
+    set tone_codes {}
     foreach corner $chosen {
         set started [clock milliseconds]
         if {[catch {corner $run $corner $folder} result]} {
             error "$corner: $result (the probe's files are in $folder)"
         }
-        lassign $result trim thd
+        lassign $result trim thd code
+        lappend tone_codes "$corner $code"
         lappend trim_rows {*}$trim
         lappend thd_rows {*}$thd
         puts [format "records: %s done in %.1f s" $corner [expr {([clock milliseconds] - $started) / 1000.0}]]
@@ -260,8 +271,9 @@ proc ::records::main {arguments} {
         times the f0 of the model's trim law, f0 at the geometric centre of the -3 dB points"
     write [file join $out model_trim_curve.csv] $trim_notes {corner code f0_hz} $trim_rows
 
-    set thd_notes [linsert $common 0 "THD, HD2 and HD3 of the ifpass model at its f0 at code $nominal_code"]
-    lappend thd_notes "method: tone from t = 0 at the model's f0 at code $nominal_code, $periods periods\
+    set thd_notes [linsert $common 0 "THD, HD2 and HD3 of the ifpass model at its f0 at the model bench's code, nearest 20.0 MHz at 27 C"]
+    lappend thd_notes "codes: [join $tone_codes {, }]"
+    lappend thd_notes "method: tone from t = 0 at the model's f0 at that code, $periods periods\
         analysed after [expr {$settle_s * 1e6}] us, harmonics 2 to 9"
     write [file join $out model_thd.csv] $thd_notes {corner amplitude_mvpp thd_dbc hd2_dbc hd3_dbc} $thd_rows
 

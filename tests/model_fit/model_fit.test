@@ -116,3 +116,39 @@ test parameters_empty {an empty file fails} -body {
 test parameters_write_nan {a non-finite value is never written} -body {
     ::model_fit::write_parameters [file join $scratch nan.txt] {VCM 0.9 A2 NaN}
 } -returnCodes error -match glob -result {*A2 is not a finite number*}
+
+# Trim law
+
+test law_known {f0 halfway in 1/f0 between 25 MHz at code 10 and 16.5 MHz at code 42} -body {
+    set f0 [::model_fit::law_f0 10 25.0e6 42 16.5e6 26]
+    near $f0 [expr {2.0 / (1.0 / 25.0e6 + 1.0 / 16.5e6)}]
+} -result 1
+
+test law_order {the two codes give the same law in either order} -body {
+    list [near [::model_fit::law_f0 42 16.5e6 10 25.0e6 20] [::model_fit::law_f0 10 25.0e6 42 16.5e6 20]] \
+        [expr {[::model_fit::law_f0 10 25.0e6 42 16.5e6 20] > [::model_fit::law_f0 10 25.0e6 42 16.5e6 21]}]
+} -result {1 1}
+
+test law_same_code {one code twice fails} -body {
+    ::model_fit::law_f0 26 20.0e6 26 20.0e6 30
+} -returnCodes error -match glob -result {*two different codes*}
+
+test law_garbled {a garbled f0 fails} -body {
+    ::model_fit::law_f0 10 25.0e6x 42 16.5e6 26
+} -returnCodes error -match glob -result {*f0 at code 10 is not a positive finite number*}
+
+test nearest_known {24.0 MHz at code 10 and 16.0 MHz at code 42 put 20.0 MHz at code 22.8, so 23} -body {
+    ::model_fit::nearest_code 10 24.0e6 42 16.0e6 20.0e6 4 59
+} -result 23
+
+test nearest_order {the same code with the characterised codes given in the other order} -body {
+    ::model_fit::nearest_code 42 16.0e6 10 24.0e6 20.0e6 4 59
+} -result 23
+
+test nearest_clipped {an f0 far too low for every code stops at the lowest allowed code} -body {
+    ::model_fit::nearest_code 10 12.0e6 42 9.0e6 20.0e6 4 59
+} -result 4
+
+test nearest_garbled {a garbled target fails} -body {
+    ::model_fit::nearest_code 10 24.0e6 42 16.0e6 abc 4 59
+} -returnCodes error -match glob -result {*the target is not a positive finite number*}

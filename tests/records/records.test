@@ -9,15 +9,24 @@ source [file join $here .. .. doc plot_datasheet.tcl]
 set cases [file join $here .. cases records]
 set scratch [::tcltest::makeDirectory records_scratch]
 
+# A run folder holding one corner's code file
+proc code_run {name corner file} {
+    set run [file join $::scratch code_$name]
+    file mkdir [file join $run spec model $corner]
+    file copy -force [file join $::cases $file] [file join $run spec model $corner model_code.txt]
+    return $run
+}
+
 proc near {value expected relative} {
     expr {abs($value / $expected - 1.0) <= $relative}
 }
 
-# A run folder holding one corner's parameter file, and its commit beside it
+# A run folder holding one corner's parameter and code files, and its commit beside it
 proc parameter_run {name corner file} {
     set run [file join $::scratch $name]
     file mkdir [file join $run spec model $corner]
     file copy -force [file join $::cases $file] [file join $run spec model $corner model_parameters.txt]
+    file copy -force [file join $::cases code_known.txt] [file join $run spec model $corner model_code.txt]
     set channel [open $run.commit w]
     puts $channel 1a2b3c4
     close $channel
@@ -140,3 +149,21 @@ test records_main_option {an unknown option fails} -body {
 test records_main_corner {an unknown corner fails} -body {
     ::records::main [list -corners nokit]
 } -returnCodes error -match glob -result {*unknown corner "nokit"*}
+
+# Code of the tones
+
+test records_code_known {the model bench's code is read} -body {
+    ::records::tone_code [code_run known tt code_known.txt] tt
+} -result 26
+
+test records_code_range {a code outside 4 to 59 fails} -body {
+    ::records::tone_code [code_run range tt code_out_of_range.txt] tt
+} -returnCodes error -match glob -result {*not a whole code from 4 to 59*}
+
+test records_code_extra {a file with more than the code fails} -body {
+    ::records::tone_code [code_run extra tt code_extra.txt] tt
+} -returnCodes error -match glob -result {*not CODE alone*}
+
+test records_code_missing {a missing code file fails} -body {
+    ::records::tone_code [file join $scratch nowhere] tt
+} -returnCodes error -match glob -result {*no parameter file*model_code.txt*}

@@ -57,14 +57,16 @@ The drawn OTA lags 3.6 deg at 20 MHz at tt (3.0 to 4.7 deg over the corners), it
 
 ## Set-up and use
 
-The project needs the tools of the `chip` machine: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Tcl 8.6 with tcllib, Magic, Netgen and KLayout, and `signoff`, the sign-off command installed on the machine. `signoff run` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The project needs the tools of the `chip` machine: ngspice 45, the SKY130 PDK under `$PDK_ROOT`, Tcl 8.6 with tcllib, Icarus Verilog 13, Magic, Netgen and KLayout, and `signoff`, the sign-off command installed on the machine. `signoff run` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 ```
 make         # draws the section, then every bench at tt without mismatch and the results table
-make test    # regenerates the bank netlist, draws the section, runs signoff run on each configuration in signoff/, then the Tcl tests
+make test    # regenerates the bank netlist, draws the section, runs signoff run on each configuration in signoff/, then the Tcl and model tests
 ```
 
-`make test` takes about 21 minutes on 8 cores, most of it the thd bench on the extracted section. `make layout` writes build/layout/ifp_section.gds and `make layout-plot` its picture. `make test-tcl` runs the Tcl tests alone: the trim procedure, the THD reader, the response reader of the trim bench and the flicker reader of the noise bench. `make test-trim` and `make test-thd` run one set each. `make corners` runs every bench at every corner with mismatch and copies the table to runs/corners.md, and `make crossings` runs the crossed corners into runs/crossings.md.
+`make test` takes about {{MINUTES}} minutes on 8 cores, most of it the thd bench on the extracted section. `make layout` writes build/layout/ifp_section.gds and `make layout-plot` its picture. `make test-tcl` runs the Tcl tests alone: the trim procedure and its tester interface, the model's Icarus testbench, the model fit, the records and plot scripts, and the THD, response and flicker readers. `make test-trim`, `make test-thd` and `make test-model` run one set each. `make corners` runs every bench at every corner with mismatch and copies the table to runs/corners.md, and `make crossings` runs the crossed corners into runs/crossings.md. After `make test`, `make records` writes the model's records of the last signoff run into runs/ (about 9 minutes), and `make datasheet` makes the records and the datasheet's plots in doc/ (it needs gnuplot, from Debian's gnuplot-nox).
+
+The macro has no logic: the trim bits are pins, and the code is stored by the chip around it. So there is no logic testbench, no configuration of kind block and no OpenROAD flow.
 
 Some benches have no row and print figures for design work: `signoff sim signoff/ifpass.toml block_hd` (HD2 and HD3 of one schematic OTA and one buffer at 50 mV peak), `lead` (R_z against R_E, from copies of their devices), `vcm_decoupling` (gain change with each vcm's MIM doubled), `capbank` and `bias`.
 
@@ -74,14 +76,15 @@ Some benches have no row and print figures for design work: `signoff sim signoff
 |---|---|
 | ip/ | one subcircuit a file; ifp_capbank.sp is written by ip/gen_capbank.tcl |
 | layout/ | Magic scripts of the section and its OTA, which read their sizes from ip/ |
-| benches/ | ngspice decks, the trim and THD command benches with their ngspice back end, the THD, response and flicker readers |
-| trim/ | the production trim procedure (Tcl) |
+| benches/ | ngspice decks, the trim, THD and model command benches with their ngspice back end, the THD, response and flicker readers, the model fit |
+| trim/ | the production trim procedure and its tester interface (Tcl) |
+| models/ | the real-number SystemVerilog model, its probe and testbench, and the records script |
 | signoff/ | ifpass.toml and ifp_section.toml, the locked limits files, pending |
 | crossings/ | the configuration of the crossed corners and its check against signoff/ |
 | runs/ | recorded runs that CI does not make |
-| tests/ | Tcl tests (trim, thd, response, noise), their inputs in cases/, planted faults in faults/ |
-| doc/ | design review table, design notes, the layout picture and its script |
+| tests/ | Tcl tests (trim, model, model_fit, records, thd, response, noise), their inputs in cases/, planted faults in faults/, known misses in misses |
+| doc/ | the datasheet and its plots with their script, the design review table, design notes, the layout picture and its script |
 
-## Trim procedure
+## Trim procedure and model
 
-trim/ifpass_trim.tcl takes a measurement callback that returns the gain in dB at a list of frequencies for one code, so the same procedure runs against a tester or against ngspice (benches/trim_backend.tcl). It sweeps 12 to 32 MHz at code 26, refines the peak with a parabola in dB against log frequency, measures a second code 8 codes away on the side of the error, checks the slope of 1/f0 against code, predicts the code for 20.0 MHz, measures it and its neighbours, and verifies the best with a fresh sweep. Any bad measurement, a bad slope, a peak at the edge of the sweep or a code outside 4 to 59 ends it with an error and no code.
+doc/datasheet.md describes the production trim (trim/ifpass_trim.tcl), its tester interface (trim/ifpass_tester.tcl) and its record, and the real-number model (models/ifpass.sv) with how to take its parameters from a signoff run.

@@ -1,0 +1,143 @@
+# sokol-ifpass: 20.0 MHz IF bandpass filter, SKY130
+
+sokol-ifpass is a hard macro for the IF chain of a low-power radio: a fourth-order gm-C bandpass filter centred at 20.0 MHz with about 3 MHz of bandwidth, on SKY130 (sky130A), from a single 1.62 to 1.98 V supply over -20 to 85 C. It is trimmed once in production, at 27 C, by a 6-bit code on six static pins, and holds its centre within ±5 % over temperature after that. There is no logic on the macro.
+
+## How it works
+
+Two identical second-order sections are cascaded, each followed by a PMOS source-follower buffer. In a section the input resistor R1 feeds node x, where a MIM capacitor bank C1 sits in parallel with a grounded gyrator inductor, made of two OTAs and a second bank C at node y. The section's centre frequency is f0 = 1/(2π R_E C) and its Q is R1'/R_E, where R1' is R1 plus the driving resistance, so Q sits near 4.3 and the cascade's -3 dB bandwidth near 0.64 f0/Q = 3 MHz.
+
+Each OTA is a linear degenerated transconductor. Its inputs are flipped voltage followers, whose local feedback holds the followers' gate-source voltages constant, so the whole input appears across the degeneration resistor R_E and gm = 1/R_E. R_E is res_high_po, the same material as R1, so Q tracks over process, and f0 rests on R_E and the MIM capacitance alone. Those move by up to ±25 % between the kit's corners, which the trim takes out: each bank has a fixed MIM and six binary units (0.124 pF unit) switched to vss by nfet_01v8 switches, and all four banks take the same code.
+
+The OTAs lag 3 to 5 degrees at 20 MHz, which would raise each section's gain by about 1.4 dB a degree. The bank at y returns to vss through R_z, whose zero cancels the lag after trim. Half of R_z is a triode nfet_01v8 gated by the bias line vbn, so that it follows the OTAs' shunt devices, and half is res_high_po, which follows R_E.
+
+```
+ vin ── R1 ─┬─ x1 ── buf1 ── b1 ── R1 ─┬─ x2 ── buf2 ── vout
+            │                          │
+   bank C1 ─┤ ota1: x1 -> y1  bank C1 ─┤ ota1: x2 -> y2
+            │ bank C at y1, R_z        │ bank C at y2, R_z
+            │ ota2: y1 -> x1 (-gm)     │ ota2: y2 -> x2 (-gm)
+ trim0..trim5 ── all four banks
+ iref, vref ── bias ── vcm1, vcm2, vbn, vbp, vcn, vcp ── sections and buffers
+```
+
+## Pins
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | |
+| vss | ground | 0 V | |
+| vin | input | 0.9 V DC, 100 mVpp nominal, 200 mVpp at most | rated from a source of about 290 Ω, the buffer's own output resistance, so both sections see the same drive |
+| vout | output | 0.9 V DC | rated into 1 pF and 20 kΩ to 0.9 V |
+| vref | input | 0.9 V, no DC current | the signal ground, filtered on the macro into one vcm per section |
+| iref | input | 10 µA into the pin | every bias current is mirrored from it |
+| trim0 (LSB) to trim5 | input | 0 or vdd, static | the trim code, 0 to 63, nominal 26 |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -20 to 85 C |
+| trim | once, at 27 C, codes 4 to 59 |
+| source resistance at vin | 290 Ω (as rated) |
+| load at vout | 1 pF and 20 kΩ to 0.9 V |
+| reference current | 10 µA |
+
+## Performance
+
+{{PERFORMANCE}}
+
+## Curves
+
+{{CURVES}}
+
+## Production trim
+
+The trim moves the capacitance of all four banks together, so 1/f0 is linear in the code: at the nominal code one code moves f0 by 1.24 %, and at the low end of the code range by up to 1.8 %. The procedure is trim/ifpass_trim.tcl. It takes a measurement callback that returns the gain in dB at a list of frequencies for one code, so the same code runs against a tester or against ngspice (benches/trim_backend.tcl, which the trim bench uses at every corner).
+
+For each part it does the following:
+1. At code 26 it sweeps 12 to 32 MHz in 1 MHz steps, then reads nine points 0.25 MHz apart around the highest one and fits a least-squares parabola in dB against ln f to the points within 2 dB of the top.
+2. It measures a second code 8 codes away on the side that the error indicates, and checks the slope of 1/f0 against code: it must be positive and 0.5 to 2 times the design's.
+3. It predicts the code for 20.0 MHz, measures it and its two neighbours, and chooses the code whose f0 is closest.
+4. It verifies the chosen code with a fresh sweep.
+
+At most eight sweeps are made, the verification and its repeat included. A peak at the edge of a sweep, a code outside 4 to 59, a bad slope, a failed verification, readings that scatter beyond the stated repeatability, and a missing, non-numeric or non-finite reading each end the trim with an error and no code.
+
+### Repeatability and guard band
+
+The procedure is built for a gain repeatability of 0.1 dB a reading (one standard deviation, `repeatability_db`). It follows from the budget at the coarse end of the bank, where one code moves f0 by 1.6 %: half the step (0.80 %), the estimate (0.03 %), the offset between the fitted peak and the -3 dB centre that the rows judge (0.07 %) and the guard band (0.10 %, three standard deviations of the verified f0) add up to 1 %. A verified f0 is accepted within 1 % less its guard band and the centre offset. Within that band either side of the limit, the code is measured again with 25 readings a frequency, which shrinks the guard band five times, before it is accepted or refused. A frequency read more than once is averaged, and the mean weighs as many readings as it holds.
+
+Note that at ss_cold the step at the lowest codes is 1.8 %, not 1.6 %. There a part whose best code lands more than about 0.88 % from 20.0 MHz is refused rather than returned (doc/notes/trim-slow-end-step.md).
+
+The procedure's own tests (tests/trim) give, with seeded noise of 0.1 dB: {{TRIMTESTS}}
+
+### Tester interface
+
+`tclsh trim/ifpass_tester.tcl [--part ID] [--record FILE] [--repeatability DB]` runs the trim for one part and talks to the test program over stdin and stdout, one message a line:
+
+| Direction | Line | Meaning |
+|---|---|---|
+| to the tester | `MEASURE <code> <f1_hz> ... <fn_hz>` | apply the code and read the gain at each frequency, in order; a frequency listed twice is read twice |
+| from the tester | `GAINS <g1_db> ... <gn_db>` | one gain in dB for each frequency of the MEASURE line, in its order |
+| to the tester | `RESULT <code> <f0_hz>` | the part is trimmed; the process exits with 0 |
+| to the tester | `ERROR <message>` | no code for this part; the process exits with 1 |
+
+Any other reply, a wrong count of gains, a gain that is not a finite number or the end of stdin ends the trim with ERROR. The chip around the macro stores the code of RESULT and drives trim0 to trim5 from it. For example, a session at tt starts with `MEASURE 26 12000000 13000000 ... 32000000`, to which the tester answers with 21 gains, and ends with `RESULT 26 19960700`.
+
+### Trim record
+
+With --record (and in the trim bench, as trim_record.csv in its run folder) every part appends its record to a CSV file with one event a line. The columns are part, sweep, event, code, frequency_hz, reading, gain_db, points, readings, f0_hz, peak_db, residual_db, sigma_pct, item, value and message. The events are:
+
+| Event | Holds |
+|---|---|
+| measure | one reading: code, frequency, reading number at that frequency, gain |
+| fit | one peak fit: code, points and readings used, f0, peak gain, rms residual, standard deviation of f0 at the stated repeatability |
+| decision | item and value: second_code, slope, slope_ratio, predicted_code, chosen_code, guard_band_pct, verified_f0_hz, repeat_readings, pooled_residual_db |
+| result | the chosen code and its verified f0 |
+| error | the message of a refusal |
+
+## Model
+
+models/ifpass.sv is a real-number SystemVerilog model of the filter for chip simulations. It has two identical biquads in cascade, each with a quadratic and a cubic term at its input, discretised by the bilinear transform prewarped at f0 and stepped at a fixed 0.25 ns. The code sets f0 by the banks' law (1/f0 linear in the code), and Q and the gain at f0 follow f0 (1/Q and gain/Q linear in f0, because what is left of the OTAs' lag grows with f0; doc/notes/model-q-law.md).
+
+| Port | Type | Meaning |
+|---|---|---|
+| vin | input real | input voltage, around 0.9 V |
+| trim | input logic [5:0] | trim code, trim[0] the LSB |
+| vout | output real | output voltage, around 0.9 V |
+
+| Parameter | Meaning |
+|---|---|
+| VCM | signal ground, 0.9 V |
+| CODE_A, F0_A_HZ, Q_A, GAIN_A | one section at code A: f0, Q and gain at f0 (V/V, buffer included) |
+| CODE_B, F0_B_HZ, Q_B, GAIN_B | the same at code B |
+| A2, A3 | quadratic (1/V) and cubic (1/V²) terms at each section's input |
+| STEP_NS | the fixed step, 0.25 ns by default |
+
+The defaults are the design's nominal values. For a corner, take the parameters that the model bench wrote into its run folder, spec/model/CORNER/model_parameters.txt of a signoff run, for example with Icarus:
+
+```
+iverilog -g2012 -P tb.F0_A_HZ=25086423.6 ... -o sim.vvp models/ifpass.sv tb.sv
+```
+
+```systemverilog
+ifpass #(.CODE_A(10), .F0_A_HZ(25086423.6), .Q_A(5.2007), .GAIN_A(1.1306),
+         .CODE_B(42), .F0_B_HZ(16546757.0), .Q_B(3.7635), .GAIN_B(0.8221),
+         .A2(2.099), .A3(-5.666)) if_filter (.vin(if_in), .trim(if_trim), .vout(if_out));
+```
+
+The model reads vin once a step and lags it by one step, so a driver on the same time grid should use nonblocking assignments. A trim bit at x or z, or a non-finite vin, makes vout NaN and reports one error, and the filter restarts from rest once the input is valid again. The signs of A2 and A3 are not measured (HD2 and HD3 carry none): A2 is taken positive and A3 negative, which matters for intermodulation products but not for THD.
+
+The model bench (benches/model_bench.tcl) makes the parameters at each corner from the extracted section, driven through 290 Ω and loaded by its buffer: f0, Q and gain from AC runs at codes 10 and 42, and A2 and A3 from HD2 and HD3 of a tone at f0 at 100 and 200 mVpp. It then runs the model in Icarus at code 26 and compares its f0 (-3 dB centre) with the whole filter's on transistors at the same corner and code (model_f0, ±1 %). models/ifpass_tb.sv checks the model against the closed-form biquad (`make test-model`).
+
+{{MODELRESULTS}}
+
+## Layout
+
+The section (two OTAs, R1, R_z and both banks) is drawn in Magic from the kit's device generators by layout/ifp_section.tcl and measures 196.2 x 219.0 µm (42,967 µm²). The two banks are interleaved in one array with a ring of dummy units, R1 and both R_E lie side by side in one orientation, and each input follower has an isolated p-well of its own, tied to its source. The buffers and the bias block are not drawn yet; the macro's area is two sections plus those.
+
+![Drawn section](ifp_section.png)
+
+## Limitations
+
+{{LIMITATIONS}}
