@@ -242,7 +242,7 @@ proc ::datasheet::response_script {png caption data} {
 }
 
 proc ::datasheet::trim_curve_script {png caption data} {
-    set text [Preamble $png "Model f0 against trim code" $caption]
+    set text [Preamble $png "Model f0 against trim code at each corner's temperature" $caption]
     set plots {}
     dict for {corner rows} $data {
         set lines {}
@@ -285,7 +285,7 @@ proc ::datasheet::drift_script {png caption data} {
 }
 
 proc ::datasheet::thd_script {png caption data} {
-    set text [Preamble $png "THD against input level at f0, code 26" $caption]
+    set text [Preamble $png "THD against input level at f0, at the code of a 27 C trim" $caption]
     set plots {}
     dict for {corner entry} $data {
         set lines {}

@@ -45,11 +45,54 @@ The OTAs lag 3 to 5 degrees at 20 MHz, which would raise each section's gain by 
 
 ## Performance
 
-{{PERFORMANCE}}
+Every figure below comes from one run, `make test` at commit 7617695, whose `signoff run signoff/ifpass.toml` left its table in build/signoff/ifpass/spec/table.md and values.csv (SIGNOFF OPEN, 19 of 21 rows met, 3 of 3 planted faults caught). The work tree then differed from that commit only in documents, which is why the run's commit file reads 7617695-dirty. The transistor rows simulate the drawn section's extracted netlist (capacitance only) with the buffers and the bias block from their schematics; signoff's own table says "on the schematic" beside every row because of those schematic blocks. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, R and C high), ss_hot (ss, 1.62 V, 85 C, R and C high), ff_hot (ff, 1.98 V, 85 C, R and C low) and ss_hot_lowrc (ss, 1.62 V, 85 C, R and C low). Mismatch is ten fixed-seed samples at tt.
+
+| Figure | Limit | tt | Worst of the five corners | Mismatch, worst | Netlist |
+|---|---|---|---|---|---|
+| f0 after a 27 C trim | within ±1 % | -0.24 % | -0.56 % (ff_hot) | +0.63 % | extracted |
+| trim code | 4 to 59 | 26 | 10 (ss_cold, ss_hot) to 50 (ff_hot, ss_hot_lowrc) | | extracted |
+| f0 drift after trim, at -20 C and 85 C | within ±5 % | +3.34 %, -4.52 % | -4.88 % (ss_hot_lowrc), +3.82 % (ff_hot) | | extracted |
+| -3 dB bandwidth after trim | 2.0 to 4.0 MHz | 3.04 MHz | 2.77 MHz (ff_hot), 3.20 MHz (ss_cold) | 2.97 to 3.09 MHz | extracted |
+| gain at f0 after trim | -4 to +1 dB | -1.38 dB | -1.99 dB (ss_hot_lowrc), -0.44 dB (ff_hot) | -1.64 to -0.76 dB | extracted |
+| THD, 100 mVpp at f0 | at most -40 dBc | -43.9 dBc | -40.2 dBc (ss_hot) | -43.4 dBc | extracted |
+| input-referred noise, 1 to 40 MHz | at most 250 µV rms | 273.6 µV (missed) | | | extracted |
+| power, with iref | at most 9 mW | 7.30 mW | | | extracted |
+| f0 at code 26, before trim | within ±3 % at tt | -0.24 % | | | extracted |
+| gain at f0 at code 26, before trim | -4 to +1 dB | -1.33 dB | +5.45 dB (ff_hot, missed), -3.85 dB (ss_hot) | | extracted |
+| output DC level error | within ±30 mV | -0.7 mV | -1.4 mV (ss_hot) | -5.5 mV | extracted |
+| OTA step overshoot | at most 15 % | 0 % | 0.03 % (ff_hot) | | extracted |
+| buffer level-loop overshoot | at most 15 % | 0.05 % | 0.15 % (ss_hot_lowrc) | | schematic |
+| start-up after a 1 µs supply ramp | at most 20 µs | 2.7 µs | 5.8 µs (ss_cold) | | extracted |
+| OTA headroom past Vdsat, 100 mVpp | at least 50 mV | 112 mV | 77 mV (ss_hot_lowrc) | | schematic OTA |
+| model f0 against the transistors | within ±1 % | +0.10 % | +0.15 % (ss_hot_lowrc) | | model and extracted |
+| THD, 200 mVpp at f0 (stretch) | at most -46 dBc | -35.4 dBc | -32.1 dBc (ss_hot) | | extracted |
+| rejection at 10.0 MHz after trim (stretch) | at least 30 dB | 32.0 dB | 29.8 dB (ss_hot_lowrc) | | extracted |
+
+The drawn OTA lags 3.0 to 4.7 degrees at 20 MHz over the corners, and its gm·R_E is 0.94 to 0.99 (ota_stab). The stretch rows gate nothing and are printed as they stand.
 
 ## Curves
 
-{{CURVES}}
+The plots are made by `make datasheet` (doc/plot_datasheet.tcl with gnuplot) from the run above and from the model records that `make records` (models/records.tcl) wrote from that run's model parameters into runs/model_trim_curve.csv and runs/model_thd.csv. Each plot names its run and netlist under it.
+
+The response after trim at each corner's own temperature, on transistors. The peak gain spans -2.0 to -0.4 dB and the -3 dB bandwidth 2.8 to 3.2 MHz.
+
+![Response after trim](datasheet_response.png)
+
+The model's f0 at every code at each corner's temperature. At 27 C the trim chooses code 26 at tt, 10 at the slow corners and 50 at the fast ones, well inside codes 4 to 59. Records this long are not simulated on transistors; the model's f0 holds to 0.15 % at the code of each corner's trim.
+
+![f0 against code](datasheet_trim_curve.png)
+
+f0 against temperature after a 27 C trim, on transistors. f0 falls as the part warms, because res_high_po's resistance rises with temperature, and the worst drift is -4.9 % at 85 C.
+
+![Drift](datasheet_drift.png)
+
+THD against input level at f0 from the model (lines), with the thd bench's transistor figures at 100 and 200 mVpp (points). HD2 is nearly all of it.
+
+![THD against level](datasheet_thd.png)
+
+The output noise density at tt, from .noise on transistors. It peaks near 98 nV/√Hz at f0, and the input-referred total from 1 to 40 MHz is 273.6 µV rms.
+
+![Output noise density](datasheet_noise.png)
 
 ## Production trim
 
@@ -67,9 +110,22 @@ At most eight sweeps are made, the verification and its repeat included. A peak 
 
 The procedure is built for a gain repeatability of 0.1 dB a reading (one standard deviation, `repeatability_db`). It follows from the budget at the coarse end of the bank, where one code moves f0 by 1.6 %: half the step (0.80 %), the estimate (0.03 %), the offset between the fitted peak and the -3 dB centre that the rows judge (0.07 %) and the guard band (0.10 %, three standard deviations of the verified f0) add up to 1 %. A verified f0 is accepted within 1 % less its guard band and the centre offset. Within that band either side of the limit, the code is measured again with 25 readings a frequency, which shrinks the guard band five times, before it is accepted or refused. A frequency read more than once is averaged, and the mean weighs as many readings as it holds.
 
+Against ngspice in the run above, the trim bench swept five or six codes a part at every corner with 13 to 15 ngspice runs. One of the ten mismatch samples at tt (sample 6) fell in the ambiguous band and was accepted after its repeat of 25 readings, estimated at +0.68 % and measured at +0.63 % by the -3 dB centre.
+
 Note that at ss_cold the step at the lowest codes is 1.8 %, not 1.6 %. There a part whose best code lands more than about 0.88 % from 20.0 MHz is refused rather than returned (doc/notes/trim-slow-end-step.md).
 
-The procedure's own tests (tests/trim) give, with seeded noise of 0.1 dB: {{TRIMTESTS}}
+The procedure's own tests (tests/trim/noise.test, seeded synthetic parts; `make test-trim`) printed the following in the run above, and no returned code was more than 1 % off in truth in any of them:
+
+| Case | Returned | After repeated readings | Refused |
+|---|---|---|---|
+| 0.1 dB, untrimmed f0 16 to 25 MHz, design slope | 190 | 0 | 0 |
+| 0.1 dB, slopes 0.6 and 1.8 times the design's | 275 | 30 | 105 |
+| 0.1 dB, best code 0.75 to 0.8 % off at the slow end | 120 | 106 | 0 |
+| 0.1 dB, best code 1.05 % off | 0 | 0 | 40 |
+| 0.4 dB, 0.1 dB stated | 0 | 0 | 190 |
+| 0.4 dB, 0.4 dB stated | 43 | 43 | 14 |
+
+A tester whose repeatability is worse than 0.1 dB can state it with --repeatability; the trim then stays correct but refuses more parts, as the last row shows.
 
 ### Tester interface
 
@@ -128,9 +184,19 @@ ifpass #(.CODE_A(10), .F0_A_HZ(25086423.6), .Q_A(5.2007), .GAIN_A(1.1306),
 
 The model reads vin once a step and lags it by one step, so a driver on the same time grid should use nonblocking assignments. A trim bit at x or z, or a non-finite vin, makes vout NaN and reports one error, and the filter restarts from rest once the input is valid again. The signs of A2 and A3 are not measured (HD2 and HD3 carry none): A2 is taken positive and A3 negative, which matters for intermodulation products but not for THD.
 
-The model bench (benches/model_bench.tcl) makes the parameters at each corner from the extracted section, driven through 290 Ω and loaded by its buffer: f0, Q and gain from AC runs at codes 10 and 42, and A2 and A3 from HD2 and HD3 of a tone at f0 at 100 and 200 mVpp. It then runs the model in Icarus at code 26 and compares its f0 (-3 dB centre) with the whole filter's on transistors at the same corner and code (model_f0, ±1 %). models/ifpass_tb.sv checks the model against the closed-form biquad (`make test-model`).
+The model bench (benches/model_bench.tcl) makes the parameters at each corner from the extracted section, driven through 290 Ω and loaded by its buffer. It first finds the code nearest 20.0 MHz at 27 C (the code that the trim would choose), then measures f0, Q and gain at the corner from AC runs 12 codes either side of it, and A2 and A3 from HD2 and HD3 of a tone at f0 at 100 and 200 mVpp at that code. It then runs the model in Icarus at that code and compares its f0 (the -3 dB centre) with the whole filter's on transistors at the same corner and code, which is the row model_f0 (±1 %). It writes the parameters to model_parameters.txt and the code to model_code.txt in its run folder. models/ifpass_tb.sv checks the model against the closed-form biquad (`make test-model`).
 
-{{MODELRESULTS}}
+The model bench gave, at each corner of the same run:
+
+| Corner | Code | Transistor f0 | Model f0 | model_f0 | Section Q | A2 (1/V) | A3 (1/V²) | Model THD 100 / 200 mVpp | thd bench 100 / 200 mVpp |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 26 | 19.951 MHz | 19.970 MHz | +0.10 % | 4.22 | 2.10 | -5.7 | -42.1 / -36.2 dBc | -43.9 / -35.4 dBc |
+| ss_cold | 10 | 20.635 MHz | 20.636 MHz | +0.01 % | 4.18 | 2.50 | -11.6 | -40.7 / -34.8 dBc | -43.0 / -34.4 dBc |
+| ss_hot | 10 | 19.069 MHz | 19.062 MHz | -0.04 % | 4.23 | 3.17 | -9.7 | -38.4 / -32.5 dBc | -40.2 / -32.1 dBc |
+| ff_hot | 49 | 19.387 MHz | 19.378 MHz | -0.05 % | 4.46 | 2.47 | -0.6 | -40.7 / -34.7 dBc | -42.4 / -33.7 dBc (code 50) |
+| ss_hot_lowrc | 50 | 18.989 MHz | 19.018 MHz | +0.15 % | 3.98 | 2.75 | -6.3 | -39.6 / -33.6 dBc | -41.4 / -33.1 dBc |
+
+The model's f0 holds to 0.15 % at every corner. Its THD is 1.7 to 2.3 dB worse than the transistors' at 100 mVpp and within 1 dB at 200 mVpp, because the transistors' HD2 grows by about 9 dB for each doubling of the level where one quadratic term gives 6 dB (doc/notes/model-q-law.md). At ff_hot the 27 C trim chose code 50 where the section's law gives 49, so the two THD columns there are one code apart.
 
 ## Layout
 
@@ -140,4 +206,11 @@ The section (two OTAs, R1, R_z and both banks) is drawn in Magic from the kit's 
 
 ## Limitations
 
-{{LIMITATIONS}}
+- The input-referred noise is 273.6 µV against 250 µV at tt, 115 µV of it flicker. The OTAs' noise factor, about 11, is set by the mirror copies and shunts that the headroom rule sizes (doc/notes/ota-noise.md, three attempts).
+- Before trim, the gain at the filter's own f0 reaches +5.45 dB at ff_hot and +2.9 dB at ss_hot_lowrc, where the untrimmed f0 is near 25 MHz and the OTAs' lag at that frequency is no longer cancelled by R_z (doc/notes/filter-excess-phase.md). After trim the gain is within -2.0 to -0.4 dB at every corner. The same miss stands at the crossed corner ff with low R and C at 85 C and 1.62 V (runs/crossings.md).
+- The stretch rows are missed: THD at 200 mVpp is -32.1 dBc at worst against -46 dBc, and the rejection at 10.0 MHz is 29.8 dB at ss_hot_lowrc against 30 dB.
+- At the slow end of the bank a part whose best code lands more than about 0.88 % from 20.0 MHz is refused by the trim (see Production trim).
+- The buffers and the bias block are simulated from their schematics; only the section is drawn.
+- The model's distortion terms are fitted at one code per corner and carry no sign; its THD is about 2 dB pessimistic at 100 mVpp.
+
+These rows stand in signoff/pending with their reasons, and the design notes in doc/notes give each attempt.
