@@ -138,7 +138,7 @@ A tester whose repeatability is worse than 0.1 dB can state it with --repeatabil
 | to the tester | `RESULT <code> <f0_hz>` | the part is trimmed; the process exits with 0 |
 | to the tester | `ERROR <message>` | no code for this part; the process exits with 1 |
 
-Any other reply, a wrong count of gains, a gain that is not a finite number or the end of stdin ends the trim with ERROR. The chip around the macro stores the code of RESULT and drives trim0 to trim5 from it. For example, a session at tt starts with `MEASURE 26 12000000 13000000 ... 32000000`, to which the tester answers with 21 gains, and ends with `RESULT 26 19960700`.
+Any other reply, a wrong count of gains, a gain that is not a finite number or the end of stdin ends the trim with ERROR. The chip around the macro stores the code of RESULT and drives trim0 to trim5 from it. For example, a trim at tt starts with `MEASURE 26 12000000 13000000 ... 32000000`, to which the tester answers with 21 gains, and ends with `RESULT 26 19960700`.
 
 ### Trim record
 
