@@ -5,6 +5,7 @@ source [file join $root trim ifpass_trim.tcl]
 source [file join $root benches trim_backend.tcl]
 source [file join $root benches thd_reader.tcl]
 source [file join $root benches model_fit.tcl]
+source [file join $root models records.tcl]
 
 set corner_temp [::trim_backend::start "model bench" $root]
 
@@ -143,28 +144,23 @@ if {[catch {::response::centre [::trim_backend::sweep $corner_temp $code 5.0e6 4
     ::trim_backend::fail "whole filter at code $code: $filter_f0"
 }
 
-# The model in Icarus
-set overrides {}
-dict for {name value} $parameters {
-    lappend overrides -Pifpass_probe.$name=[format %.9g $value]
+# The model in Icarus, compiled and run as for the records
+if {[catch {::records::compile $parameters [pwd]} probe]} {
+    ::trim_backend::fail $probe
 }
-if {[catch {exec iverilog -g2012 -s ifpass_probe {*}$overrides -o probe.vvp \
-        [file join $root models ifpass.sv] [file join $root models ifpass_probe.sv] 2>@1} message]} {
-    ::trim_backend::fail "iverilog: $message"
-}
-proc probe {args} {
-    if {[catch {exec vvp -n probe.vvp {*}$args 2>@1} message]} {
-        ::trim_backend::fail "vvp $args: $message"
+proc probe {output args} {
+    if {[catch {::records::probe $::probe $output {*}$args} message]} {
+        ::trim_backend::fail $message
     }
 }
-probe +mode=response +code=$code +fstart=5e6 +fstop=40e6 +points=1401 +out=model_response.txt
+probe model_response.txt +mode=response +code=$code +fstart=5e6 +fstop=40e6 +points=1401
 if {[catch {::response::centre [::response::read_file model_response.txt]} model_f0]} {
     ::trim_backend::fail "model response: $model_f0"
 }
 # The model's tones settle for 2 us, because 1 us leaves an HD2 floor near -90 dBc
 set model_stop [expr {2.0e-6 + 20.0 / $model_f0}]
 foreach amplitude $amplitudes {
-    probe +mode=tone +code=$code +frequency=$model_f0 +amplitude=$amplitude +stop=$model_stop +out=model_tone$amplitude.txt
+    probe model_tone$amplitude.txt +mode=tone +code=$code +frequency=$model_f0 +amplitude=$amplitude +stop=$model_stop
     if {[catch {::thd_reader::analyse model_tone$amplitude.txt $model_f0 $model_stop 20} model($amplitude)]} {
         ::trim_backend::fail "model tone of $amplitude V: $model($amplitude)"
     }

@@ -29,7 +29,7 @@ proc ::datasheet::corner_temperature {run corner} {
     if {[llength $found] != 2} {
         error "$path holds [expr {[llength $found] / 2}] .temp lines, not one"
     }
-    return [::records::Finite [lindex $found 1] "the .temp of $path"]
+    return [::model_fit::Finite [lindex $found 1] "the .temp of $path"]
 }
 
 # Dense sweeps after trim at -20, 27 and 85 C and the corner's own temperature, and their code
@@ -87,7 +87,7 @@ proc ::datasheet::read_values {path} {
             error "line $number of $path is not five fields: \"$line\""
         }
         lassign $fields row where value unit netlist
-        lappend values [list $row $where [::records::Finite $value "the value on line $number of $path"] $unit $netlist]
+        lappend values [list $row $where [::model_fit::Finite $value "the value on line $number of $path"] $unit $netlist]
     }
     return $values
 }
@@ -133,7 +133,7 @@ proc ::datasheet::read_record {path columns} {
         }
         set row [list [lindex $fields 0]]
         foreach field [lrange $fields 1 end] {
-            lappend row [::records::Finite $field "a field on line $number of $path"]
+            lappend row [::model_fit::Finite $field "a field on line $number of $path"]
         }
         lappend rows $row
     }
@@ -176,8 +176,8 @@ proc ::datasheet::read_noise {path low high} {
         if {[llength $fields] != 4} {
             error "line $number of $path is not four columns: \"$line\""
         }
-        set frequency [::records::Finite [lindex $fields 0] "the frequency on line $number of $path"]
-        set density [::records::Finite [lindex $fields 1] "the density on line $number of $path"]
+        set frequency [::model_fit::Finite [lindex $fields 0] "the frequency on line $number of $path"]
+        set density [::model_fit::Finite [lindex $fields 1] "the density on line $number of $path"]
         if {[llength $pairs] && $frequency <= [lindex $pairs end-1]} {
             error "the frequency does not rise on line $number of $path"
         }

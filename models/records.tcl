@@ -20,14 +20,6 @@ namespace eval ::records {
     variable periods 20
 }
 
-proc ::records::Finite {value what} {
-    if {![string is double -strict $value] || [catch {expr {$value > -Inf && $value < Inf}} finite]
-            || !$finite} {
-        error "$what is not a finite number: \"$value\""
-    }
-    return [expr {double($value)}]
-}
-
 proc ::records::corner_list {text} {
     variable corners
     set list [regexp -all -inline {[^\s,]+} $text]
@@ -131,7 +123,7 @@ proc ::records::f0 {probe folder parameters code} {
     if {[catch {::response::centre [::response::read_file $output]} centre]} {
         error "model response at code $code: $centre"
     }
-    return [Finite $centre "the model's f0 at code $code"]
+    return [::model_fit::Finite $centre "the model's f0 at code $code"]
 }
 
 proc ::records::thd {probe folder code frequency amplitude_mvpp} {
@@ -146,7 +138,7 @@ proc ::records::thd {probe folder code frequency amplitude_mvpp} {
     }
     set figures {}
     foreach name {thd_dbc hd2_dbc hd3_dbc} {
-        lappend figures [Finite [dict get $result $name] "$name of $amplitude_mvpp mVpp"]
+        lappend figures [::model_fit::Finite [dict get $result $name] "$name of $amplitude_mvpp mVpp"]
     }
     return $figures
 }
