@@ -80,15 +80,6 @@ proc ifp_ota::number {text} {
     error "ifp_ota: cannot read size '$text'"
 }
 
-proc ifp_ota::overlap {a b} {
-    lassign $a a0 a1
-    lassign $b b0 b1
-    set low [expr {max($a0, $b0)}]
-    set high [expr {min($a1, $b1)}]
-    if {$low > $high} {return {}}
-    return [list $low $high]
-}
-
 # ---- netlist --------------------------------------------------------------------
 
 proc ifp_ota::read_devices {path} {
@@ -350,101 +341,36 @@ proc ifp_ota::label_pin {name layer x0 y0 x1 y1 use} {
     port use $use
 }
 
-# ---- trunk placement ------------------------------------------------------------
-
-# Side a's vertical m3 lines: each picks the first free x in its range, scanning from the
-# preferred end.  Lines that share no height may share an x.
-proc ifp_ota::free_x {taken range y0 y1 prefer limit} {
-    variable trunk_pitch
-    lassign $range low high
-    set high [expr {min($high, $limit)}]
-    if {$low > $high} {return {}}
-    set steps [expr {int(floor(($high - $low) / 0.05 + 1e-6))}]
-    for {set i 0} {$i <= $steps} {incr i} {
-        set x [expr {$prefer eq "low" ? $low + $i * 0.05 : $high - $i * 0.05}]
-        set clear 1
-        foreach used $taken {
-            lassign $used ux uy0 uy1
-            if {abs($ux - $x) < $trunk_pitch && $y0 < $uy1 + 0.3 && $uy0 < $y1 + 0.3} {
-                set clear 0
-                break
-            }
-        }
-        if {$clear} {return [grid $x]}
-    }
-    return {}
-}
-
-# A net climbs through its landings {y range kind}, bottom to top.  Landings in a run share
-# one column; between runs an m2 jog crosses on one of the tracks of the channel between
-# them.  Fewer jogs are tried first.  Returns {columns jogs}, or nothing if no split fits.
-proc ifp_ota::route {taken jogs landings channels low high prefer limit} {
-    set count [llength $landings]
-    set splits {}
-    for {set mask 0} {$mask < (1 << ($count - 1))} {incr mask} {
-        set breaks {}
-        for {set i 0} {$i < $count - 1} {incr i} {
-            if {$mask & (1 << $i)} {lappend breaks $i}
-        }
-        lappend splits [list [llength $breaks] $breaks]
-    }
-    foreach split [lsort -integer -index 0 $splits] {
-        set breaks [lindex $split 1]
-        set choices {{}}
-        foreach break $breaks {
-            set next {}
-            foreach choice $choices {
-                foreach y [lindex $channels $break] {lappend next [concat $choice $y]}
-            }
-            set choices $next
-        }
-        foreach tracks $choices {
-            set found [route_try $taken $jogs $landings $breaks $tracks $low $high $prefer $limit]
-            if {$found ne ""} {return $found}
-        }
-    }
-    return {}
-}
-
-proc ifp_ota::route_try {taken jogs landings breaks tracks low high prefer limit} {
-    set starts [concat 0 [lmap break $breaks {expr {$break + 1}}]]
-    set ends [concat $breaks [expr {[llength $landings] - 1}]]
-    set columns {}
-    for {set index 0} {$index < [llength $starts]} {incr index} {
-        set start [lindex $starts $index]
-        set end [lindex $ends $index]
-        set range [lindex $landings $start 1]
-        foreach landing [lrange $landings $start $end] {
-            set range [overlap $range [lindex $landing 1]]
-            if {$range eq ""} {return {}}
-        }
-        set y0 [expr {$index == 0 ? $low : [lindex $tracks [expr {$index - 1}]] - 0.2}]
-        set y1 [expr {$index == [llength $starts] - 1 ? $high : [lindex $tracks $index] + 0.2}]
-        set x [free_x $taken $range $y0 $y1 $prefer $limit]
-        if {$x eq ""} {return {}}
-        set column [list $x $y0 $y1 $start $end]
-        lappend taken $column
-        lappend columns $column
-    }
-    set net_jogs {}
-    for {set index 0} {$index < [llength $tracks]} {incr index} {
-        set y [lindex $tracks $index]
-        set xa [lindex $columns $index 0]
-        set xb [lindex $columns [expr {$index + 1}] 0]
-        foreach jog [concat $jogs $net_jogs] {
-            lassign $jog other_y other_a other_b
-            if {$other_y != $y} continue
-            set gap [expr {max(min($xa, $xb) - max($other_a, $other_b), min($other_a, $other_b) - max($xa, $xb))}]
-            if {$gap < 0.7} {return {}}
-        }
-        lappend net_jogs [list $y $xa $xb]
-    }
-    list $columns $net_jogs
-}
+# ---- trunks ---------------------------------------------------------------------
 
 proc ifp_ota::landing {span} {
     lassign $span x0 x1
     list [expr {$x0 + 0.14}] [expr {$x1 - 0.14}]
+}
+
+# A trunk is {x y0 y1 landings}, each landing {y range kind}.  The tracks are fixed, so a
+# size change that moves a landing off its track stops the script here instead of drawing a short.
+proc ifp_ota::check_trunks {trunks} {
+    variable trunk_pitch
+    foreach trunk $trunks {
+        lassign $trunk x y0 y1 landings
+        foreach landing $landings {
+            lassign [lindex $landing 1] low high
+            if {$x < $low - 1e-6 || $x > $high + 1e-6} {
+                error "ifp_ota: track at x=$x misses its landing $low to $high at y=[lindex $landing 0]"
+            }
+        }
+    }
+    foreach one $trunks {
+        foreach other $trunks {
+            if {$one eq $other} continue
+            lassign $one xa a0 a1
+            lassign $other xb b0 b1
+            if {abs($xa - $xb) < $trunk_pitch - 1e-6 && $a0 < $b1 + 0.3 && $b0 < $a1 + 0.3} {
+                error "ifp_ota: tracks at x=$xa and x=$xb are closer than one pitch"
+            }
+        }
+    }
 }
 
 # ---- the drawing ----------------------------------------------------------------
@@ -689,8 +615,6 @@ proc ifp_ota::draw {{path ""}} {
     # vertical m3 on side a, mirrored onto side b.  Pins stop short of the top and bottom
     # edges, so that a copy flipped about either edge keeps them apart.
     set pin_inset 0.3
-    set limit [expr {$centre - $trunk_pitch / 2.0}]
-    set below_f [list [expr {$tap_y0 - 0.3}] [expr {$tap_y0 + 0.3}]]
     set above_f [list [expr {$tap_y1 - 0.3}] [expr {$tap_y1 + 0.3}]]
     set y_stack_n [expr {$pad_n - 0.1}]
     set y_stack_f [expr {$pad_f + 0.1}]
@@ -701,61 +625,56 @@ proc ifp_ota::draw {{path ""}} {
     lassign [dict get $straps n out] out_n y_out_n
     lassign [dict get $straps p out] out_p y_out_p
 
-    set nets [list \
-        da [list [list [list $y_stack_n [landing [dict get $bars xsa]] stack] \
-                       [list $y_da_f [landing $da_f] via] [list $y_da_p [landing $da_p] via]] \
-                 [list $below_f $above_f] [expr {$y_stack_n - 0.2}] [expr {$y_da_p + 0.2}] low] \
-        sa [list [list [list $y_sa_n [landing $sa_n] via] [list $y_sa_f [landing $sa_f] via]] \
-                 [list $below_f] $pin_inset [expr {$y_sa_f + 0.2}] low] \
-        out [list [list [list $y_out_n [landing $out_n] via] [list $y_out_p [landing $out_p] via]] \
-                  [list [concat $above_f $below_f]] [expr {$y_out_n - 0.2}] [expr {$height - $pin_inset}] high] \
-        inp [list [list [list $y_stack_f [landing [dict get $bars xfa]] stack]] \
-                  {} [expr {$y_stack_f - 0.2}] [expr {$height - $pin_inset}] high]]
-    set taken {}
-    set jogs {}
-    set routes [dict create]
-    foreach {net spec} $nets {
-        lassign $spec landings channels low high prefer
-        set found [route $taken $jogs $landings $channels $low $high $prefer $limit]
-        if {$found eq ""} {error "ifp_ota: no room for the m3 of $net on side a"}
-        lassign $found columns net_jogs
-        lappend taken {*}$columns
-        lappend jogs {*}$net_jogs
-        dict set routes $net [list $landings $columns $net_jogs]
-    }
+    # Side a's tracks: da and sa one pitch apart from the inner end of the follower's da
+    # strap, out and inp one pitch apart from the outer end of the N row's out strap.  out
+    # jogs on the first channel above the follower frame to the outer end of the P row's.
+    set x_da [lindex [landing $da_f] 0]
+    set x_sa [grid [expr {$x_da + $trunk_pitch}]]
+    set x_out [lindex [landing $out_n] 1]
+    set x_inp [grid [expr {$x_out - $trunk_pitch}]]
+    set x_out_p [lindex [landing $out_p] 1]
+    set y_jog [lindex $above_f 0]
+    set trunks [dict create \
+        da [list [list $x_da [expr {$y_stack_n - 0.2}] [expr {$y_da_p + 0.2}] \
+                [list [list $y_stack_n [landing [dict get $bars xsa]] stack] \
+                      [list $y_da_f [landing $da_f] via] [list $y_da_p [landing $da_p] via]]]] \
+        sa [list [list $x_sa $pin_inset [expr {$y_sa_f + 0.2}] \
+                [list [list $y_sa_n [landing $sa_n] via] [list $y_sa_f [landing $sa_f] via]]]] \
+        out [list [list $x_out [expr {$y_out_n - 0.2}] [expr {$y_jog + 0.2}] \
+                 [list [list $y_out_n [landing $out_n] via]]] \
+                  [list $x_out_p [expr {$y_jog - 0.2}] [expr {$height - $pin_inset}] \
+                 [list [list $y_out_p [landing $out_p] via]]]] \
+        inp [list [list $x_inp [expr {$y_stack_f - 0.2}] [expr {$height - $pin_inset}] \
+                 [list [list $y_stack_f [landing [dict get $bars xfa]] stack]]]]]
+    check_trunks [concat {*}[dict values $trunks]]
 
     foreach side {a b} {
         set m [expr {$side eq "a" ? 1 : -1}]
         set off [expr {$side eq "a" ? 0 : 2 * $centre}]
-        dict for {net route} $routes {
-            lassign $route landings columns net_jogs
-            set last [expr {[llength $columns] - 1}]
-            for {set index 0} {$index <= $last} {incr index} {
-                lassign [lindex $columns $index] x y0 y1 first_landing last_landing
+        dict for {net columns} $trunks {
+            foreach column $columns {
+                lassign $column x y0 y1 landings
                 set x [grid [expr {$off + $m * $x}]]
                 # on side b this net is pm, which stops at its jog over the P row
-                if {$net eq "out" && $side eq "b" && $index == $last} {set y1 [expr {$y_pm + 0.2}]}
+                if {$net eq "out" && $side eq "b" && $column eq [lindex $columns end]} {
+                    set y1 [expr {$y_pm + 0.2}]
+                }
                 trunk_paint $x $y0 $y1
-                foreach landing [lrange $landings $first_landing $last_landing] {
+                foreach landing $landings {
                     lassign $landing y range kind
                     if {$kind eq "stack"} {stack $x $y} else {via2 $x $y}
                 }
             }
-            foreach jog $net_jogs {
-                lassign $jog y xa xb
-                set xa [grid [expr {$off + $m * $xa}]]
-                set xb [grid [expr {$off + $m * $xb}]]
-                paint_rect metal2 [expr {min($xa, $xb) - 0.19}] [expr {$y - 0.19}] \
-                    [expr {max($xa, $xb) + 0.19}] [expr {$y + 0.19}]
-                via2 $xa $y
-                via2 $xb $y
-            }
         }
+        set xa [grid [expr {$off + $m * $x_out}]]
+        set xb [grid [expr {$off + $m * $x_out_p}]]
+        paint_rect metal2 [expr {min($xa, $xb) - 0.19}] [expr {$y_jog - 0.19}] \
+            [expr {max($xa, $xb) + 0.19}] [expr {$y_jog + 0.19}]
+        via2 $xa $y_jog
+        via2 $xb $y_jog
     }
 
-    set x_inp [lindex [dict get $routes inp] 1 0 0]
-    set x_sa [lindex [dict get $routes sa] 1 0 0]
-    set x_out [lindex [dict get $routes out] 1 end 0]
+    set x_out $x_out_p
 
     # pm reaches the mirror gate through a jog above the P row
     set pm_column [grid [expr {2 * $centre - $x_out}]]
