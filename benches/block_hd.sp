@@ -26,7 +26,7 @@ cota oout 0 0.2p
 
 * buffer: tone through R1' from 0.9 V, loaded as the filter's output
 vbuf bsrc vcm dc 0 sin(0 50m 20e6)
-rbuf bsrc bin 3.44k
+rbuf bsrc bin 2.82k
 xbuf vdd 0 bin bout vcm bvbp ifp_buf
 rload bout vcm 20k
 cload bout 0 1p

@@ -17,7 +17,7 @@ rcm vcmdrive vcm 1k
 
 * input from node x, output load of the last buffer
 vx xdrive 0 0.9
-rx xdrive in 3.44k
+rx xdrive in 2.82k
 vref ref 0 0.9
 rload out ref 20k
 cload out 0 1p

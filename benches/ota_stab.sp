@@ -25,7 +25,7 @@ rt4 hi trim4 1k
 rt5 0 trim5 1k
 
 * The section is the drawn cell, so ota1 is judged as built. x is forced through 10 Ohm
-* against its 10 pF bank, and R1 is shorted by tying in to x.
+* against its 12.5 pF bank, and R1 is shorted by tying in to x.
 vstep drive vcm dc 0 ac 1 pulse(0 10m 20n 0.1n 0.1n 1u 2u)
 rdrive drive x 10
 xdut vdd 0 x x y vcm vbn vbp vcn vcp trim0 trim1 trim2 trim3 trim4 trim5 ifp_section
@@ -44,9 +44,9 @@ hnoise inoise 0 vnoise 1
 
 * R_E alone, for gm*R_E, and a shorted one whose current noise is the reference for xi
 vre retop 0 1
-xre retop 0 0 sky130_fd_pr__res_high_po w=2.85 l=5.76
+xre retop 0 0 sky130_fd_pr__res_high_po w=2.85 l=4.36
 vrn rnoise 0 0
-xrn rnoise 0 0 sky130_fd_pr__res_high_po w=2.85 l=5.76
+xrn rnoise 0 0 sky130_fd_pr__res_high_po w=2.85 l=4.36
 hrn irnoise 0 vrn 1
 
 .control

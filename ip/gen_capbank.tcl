@@ -2,10 +2,10 @@
 # Writes ip/ifp_capbank.sp: fixed MIM plus six binary bits of unit MIMs, each bit switched to bot.
 
 # sizes
-set unit_side  7.84     ;# about 0.128 pF
-set fixed_side 53.7     ;# the fixed part as one square, about 5.8 pF with the edge term
+set unit_side  8.785     ;# about 0.128 pF
+set fixed_side 60.06    ;# the fixed part as one square, about 5.8 pF with the edge term
 set mim_max    30.0     ;# largest side that the kit's MIM generator draws
-set switch_w   2.0      ;# um of nfet_01v8 per unit, one finger per unit
+set switch_w   2.5      ;# um of nfet_01v8 per unit, one finger per unit
 set switch_l   0.15
 set diff_l     0.29     ;# source/drain stripe length
 

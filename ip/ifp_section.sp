@@ -1,10 +1,14 @@
 * ifp_section: second-order bandpass, R1 into a grounded gyrator inductor
 .subckt ifp_section vdd vss in x y vcm vbn vbp vcn vcp trim0 trim1 trim2 trim3 trim4 trim5
 
-* R1, 3.24 kOhm, same poly width as R_E so that Q = R1'/R_E tracks
-* With the 290 Ohm driver (the buffer's output resistance) R1' is 3.53 kOhm, a little over
+* The gyrator runs at about 12.5 pF a node and R_E = 0.64 kOhm, 1.25 times the capacitance at
+* 1/1.25 of R_E, because kT/C sets the white noise. Every OTA width and current scales with gm,
+* so the OTA's lag and noise factor stay as they were at 10 pF.
+
+* R1, 2.53 kOhm, same poly width as R_E so that Q = R1'/R_E tracks
+* With the 290 Ohm driver (the buffer's output resistance) R1' is 2.82 kOhm, a little over
 * 4.3 R_E, which makes up for the OTAs' output conductance and the buffer's load at x.
-xr1 in x vss sky130_fd_pr__res_high_po w=2.85 l=27.16
+xr1 in x vss sky130_fd_pr__res_high_po w=2.85 l=20.97
 
 * C1 at x
 xc1 x vss vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
@@ -21,9 +25,10 @@ xc2 y ybot vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
 * The nfet is gated by vbn, the gate voltage of an nfet_01v8 at about the shunts' current density, so
 * its half of R_z follows 1/gm of the shunts over process and temperature. The poly half follows
 * R_E, because after trim the lead is atan(R_z/R_E). Together they hold the gain after trim within
-* 1.3 dB over the corners, where the nfet alone spreads it over 2.1 dB. About 118 Ohm at tt.
-xrz zmid vbn vss vss sky130_fd_pr__nfet_01v8 w=220 l=0.5 nf=20 ad=63.8 as=63.8 pd=240 ps=240
-xrzp1 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=0.7
-xrzp2 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=0.7
+* 1.3 dB over the corners, where the nfet alone spreads it over 2.1 dB. About 94 Ohm at tt,
+* 41 Ohm of it the nfet.
+xrz zmid vbn vss vss sky130_fd_pr__nfet_01v8 w=330 l=0.5 nf=30 ad=95.7 as=95.7 pd=360 ps=360
+xrzp1 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=0.6
+xrzp2 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=0.6
 
 .ends ifp_section

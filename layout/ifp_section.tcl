@@ -386,7 +386,7 @@ namespace eval section {
     for {set bit 0} {$bit < 6} {incr bit} {
         set sizes [device $bank xswitch$bit]
         set nf [dict get $sizes nf]
-        set params [list w [expr {[dict get $sizes w] / $nf}] l [dict get $sizes l] nf $nf viagl 100]
+        set params [list w [expr {double([dict get $sizes w]) / $nf}] l [dict get $sizes l] nf $nf viagl 100]
         lappend switch_params $params
         set switch_h [expr {max($switch_h, [lindex [size [cell_for sky130_fd_pr__nfet_01v8 $params]] 1])}]
     }
@@ -404,7 +404,7 @@ namespace eval section {
     # lead R_z
     set rz [device ifp_section.sp xrz]
     set rz_nf [dict get $rz nf]
-    set rz_params [list w [expr {[dict get $rz w] / $rz_nf}] l [dict get $rz l] nf $rz_nf viagl 100]
+    set rz_params [list w [expr {double([dict get $rz w]) / $rz_nf}] l [dict get $rz l] nf $rz_nf viagl 100]
     set rz_def [cell_for sky130_fd_pr__nfet_01v8 $rz_params]
     set rzp [device ifp_section.sp xrzp1]
     set rzp_def [cell_for [resistor_device [dict get $rzp w]] [concat [list l [dict get $rzp l]] $ring_metal]]
