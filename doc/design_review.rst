@@ -6,8 +6,9 @@ the first landing. Each finding below keeps its failing case, our fix or the rea
 the test or run that covers it. Figures quoted as measured come from
 ``signoff run signoff/ifpass.toml`` with the drawn section extracted (five corners, ten mismatch
 samples at tt) unless a row names another run. Findings R1 to R10 are from the first review, C1 to
-C4 from the second, L1 to L10 from the review of the first landing and D1 to D9 from the review of
-the revised plan.
+C4 from the second, L1 to L10 from the review of the first landing, D1 to D9 from the review of
+the revised plan, S1 to S7 from the review of the second landing and E1 to E5 from the review of
+the third plan. Rows S1 to E5 quote ``make test`` at commit 2d3b59a.
 
 .. list-table::
    :header-rows: 1
@@ -260,3 +261,76 @@ the revised plan.
      - minor
      - 290 Ohm everywhere.
      - None needed.
+   * - S1
+     - Noise 273.6 uV at tt against 250 uV, 115 uV of it flicker; the levers of degeneration, gate
+       area and capacitance had not been tried.
+     - serious
+     - The gyrator runs at 1.25 times the capacitance and 1/1.25 of R_E, with every OTA width and
+       current scaled with gm, so kT/C and each device's input-referred noise fall by 1.25 at the
+       same lag. Degeneration of the PMOS sources and gate area were not tried, because both need
+       the OTA redrawn.
+     - noise, met: 249.4 uV at tt, 104.6 uV of it flicker; the bench prints the five largest device
+       groups. The 230 uV target is missed (doc/notes/ota-noise.md).
+   * - S2
+     - Gain before trim +5.45 dB at ff_hot, +2.90 dB at ss_hot_lowrc, -3.85 dB at ss_hot.
+     - serious
+     - None yet. The lag is 3.0 to 4.7 deg at 20 MHz, unchanged by the scaling, and 1.0 deg needs
+       a changed output stage, which was not built.
+     - function, missed and pending: +5.53 dB at ff_hot, +2.92 dB at ss_hot_lowrc, -4.04 dB at
+       ss_cold. Open.
+   * - S3
+     - THD -40.24 dBc at ss_hot, all of it HD2 from the OTA; driven copy cascodes would not start.
+     - serious
+     - None yet. The driven cascodes and their start-up were not built.
+     - thd, met: -40.59 dBc at ss_hot, HD2 -40.60 dBc. The -45 dBc target is missed. Open.
+   * - S4
+     - The bank steps 1.81 % at ss_cold from code 9 to 10, so parts 0.88 to 1 % off are refused.
+     - serious
+     - None yet. The scaled bank keeps the old ratios, so its steps are unchanged.
+     - capbank; f0_trim, met: +0.68 % at ss_cold and ss_hot (code 10). Open.
+   * - S5
+     - The buffer's level amplifier reaches 0.174 V at ss_cold, 24 mV from its limit.
+     - moderate
+     - None yet; it belongs to the drawing of the buffer.
+     - buf_stab. Open.
+   * - S6
+     - Drift -4.88 % at ss_hot_lowrc, 0.12 % from the limit.
+     - moderate
+     - The shorter R_E of the scaled gyrator carries a larger share of end resistance, which has
+       no temperature coefficient in the kit's model.
+     - f0_drift, met: -4.75 % at ss_hot_lowrc. The 4 % target is missed. Open.
+   * - S7
+     - The OTA's layout script searched for free tracks and jogs.
+     - minor
+     - layout/ifp_ota.tcl puts its trunks on fixed tracks relative to the straps they land on, and
+       stops with an error when a size change moves a landing off its track.
+     - make layout; DRC zero in KLayout and Magic, LVS matched (182 devices). Closed.
+   * - E1
+     - The before-trim budget used 1.4 dB a degree; at ff_hot a lag of 1.2 deg still gives 1.2 dB.
+     - serious
+     - The target is a lag of 1.0 deg and a gain after trim of at most -0.3 dB at ff_hot and
+       ss_hot_lowrc.
+     - gain after trim is -0.20 dB at ff_hot and -1.91 dB at ss_hot_lowrc; the -0.3 dB target is
+       missed at ff_hot. Open with S2.
+   * - E2
+     - The levers fight at the corners: lag floor near 2.0 deg, degeneration costs loop gain and
+       drift.
+     - serious
+     - The scaling keeps the lag and loop gain, so it spends neither; the drift moved the right way.
+     - ota_stab's phase and xi, noise, f0_drift and ota_headroom (77 mV worst) at every corner.
+       Open for the output stage.
+   * - E3
+     - A 1.4 % average step cannot cover the kit's extremes with a one-unit LSB.
+     - serious
+     - None yet.
+     - capbank; trim_code, met: 10 to 50. Open.
+   * - E4
+     - Standby current of 1 uA fails at ff_hot, and iref flows on with en low.
+     - serious
+     - Belongs to the power-down mode of the whole macro.
+     - powerdown, not built. Open.
+   * - E5
+     - Drawing the whole macro breaks a probe, a bench and a fault.
+     - serious
+     - Belongs to the drawing of the whole macro.
+     - tran under the planted faults; vcm_decoupling; the powerdown fault. Open.

@@ -29,32 +29,32 @@ The OTAs lag 3 to 5 deg at 20 MHz, which would lift a section's gain by about 1.
 
 ## Results
 
-The section (two OTAs, R1, R_z and both banks) is drawn in Magic and every row of the whole filter simulates its extracted netlist (capacitance only). The buffers and the bias block are simulated from their schematics, which is why signoff's table says "on the schematic" beside each row. The figures below were printed by `signoff run signoff/ifpass.toml` in `make test` at commit 7617695 (SIGNOFF OPEN, 19 of 21 rows met, 3 of 3 faults caught), at tt (1.8 V, 27 C) without mismatch and as the worst over the five locked corners. Only the rows marked in the table have ten mismatch samples at tt (f0_trim_mc, bandwidth_mc, gain_mc, thd_mc, out_level_mc).
+The section (two OTAs, R1, R_z and both banks) is drawn in Magic and every row of the whole filter simulates its extracted netlist (capacitance only). The buffers and the bias block are simulated from their schematics, which is why signoff's table says "on the schematic" beside each row. The figures below were printed by `signoff run signoff/ifpass.toml` in `make test` at commit 2d3b59a, at tt (1.8 V, 27 C) without mismatch and as the worst over the five locked corners. That run met 20 of the 21 rows and caught 3 of 3 faults. Its verdict was SIGNOFF FAIL only because signoff/pending still listed the noise row, which the run met, and the row was removed in the next commit. Only the rows marked in the table have ten mismatch samples at tt (f0_trim_mc, bandwidth_mc, gain_mc, thd_mc, out_level_mc).
 
 | Figure | Limit | tt | Worst of five corners | Bench |
 |---|---|---|---|---|
-| f0 at code 26, before trim | within 3 % at tt | -0.24 % | | tran |
-| gain at f0, before trim | -4 to +1 dB | -1.33 dB | +5.45 dB at ff_hot (missed, pending) | tran |
-| f0 after a 27 C trim | within 1 % | -0.24 % | -0.56 % (ff_hot), +0.63 % (mismatch) | trim |
-| trim code | 4 to 59 | 26 | 10 (ss) to 50 (ff_hot, ss_hot_lowrc) | trim |
-| f0 drift after trim, -20 C and 85 C | within 5 % | +3.34 %, -4.52 % | -4.88 % (ss_hot_lowrc) | trim |
-| -3 dB bandwidth after trim | 2 to 4 MHz | 3.04 MHz | 2.77 MHz (ff_hot) | trim |
-| gain at f0 after trim | -4 to +1 dB | -1.38 dB | -1.99 (ss_hot_lowrc) to -0.44 dB (ff_hot) | trim |
-| THD, 100 mVpp at f0 | at most -40 dBc | -43.9 dBc | -40.2 dBc (ss_hot) | thd |
-| input-referred noise, 1 to 40 MHz | at most 250 uV | 273.6 uV, 115 uV of it flicker (missed, pending) | | noise |
-| power | at most 9 mW | 7.30 mW | | tran |
-| output level error | within 30 mV | -0.7 mV | -5.5 mV (mismatch) | tran |
+| f0 at code 26, before trim | within 3 % at tt | +0.02 % | | tran |
+| gain at f0, before trim | -4 to +1 dB | -1.48 dB | +5.53 dB at ff_hot, -4.04 dB at ss_cold (missed, pending) | tran |
+| f0 after a 27 C trim | within 1 % | +0.02 % | +0.68 % (ss_cold, ss_hot), -0.61 % (mismatch) | trim |
+| trim code | 4 to 59 | 26 | 10 (ss) to 50 (ss_hot_lowrc) | trim |
+| f0 drift after trim, -20 C and 85 C | within 5 % | +3.25 %, -4.39 % | -4.75 % (ss_hot_lowrc) | trim |
+| -3 dB bandwidth after trim | 2 to 4 MHz | 3.08 MHz | 2.75 MHz (ff_hot) | trim |
+| gain at f0 after trim | -4 to +1 dB | -1.53 dB | -1.91 (ss_hot_lowrc) to -0.20 dB (ff_hot) | trim |
+| THD, 100 mVpp at f0 | at most -40 dBc | -44.2 dBc | -40.6 dBc (ss_hot) | thd |
+| input-referred noise, 1 to 40 MHz | at most 250 uV | 249.4 uV, 104.6 uV of it flicker | | noise |
+| power | at most 9 mW | 8.76 mW | | tran |
+| output level error | within 30 mV | -0.7 mV | +8.2 mV (mismatch) | tran |
 | OTA step overshoot | at most 15 % | 0 % | 0.03 % | ota_stab |
 | buffer step overshoot | at most 15 % | 0.05 % | 0.15 % | buf_stab |
 | start-up | at most 20 us | 2.7 us | 5.8 us (ss_cold) | startup |
-| model f0 against the transistors, same code | within 1 % | +0.10 % | +0.15 % (ss_hot_lowrc) | model |
+| model f0 against the transistors, same code | within 1 % | +0.08 % | +0.13 % (ss_hot_lowrc) | model |
 | OTA headroom (own row, schematic OTA) | at least 50 mV | 112 mV | 77 mV (ss_hot_lowrc) | ota_op |
-| THD, 200 mVpp (stretch) | at most -46 dBc | -35.4 dBc | -32.1 dBc (ss_hot) | thd |
-| rejection at 10.0 MHz (stretch) | at least 30 dB | 32.0 dB | 29.8 dB (ss_hot_lowrc) | trim |
+| THD, 200 mVpp (stretch) | at most -46 dBc | -35.8 dBc | -32.4 dBc (ss_hot) | thd |
+| rejection at 10.0 MHz (stretch) | at least 30 dB | 31.9 dB | 29.9 dB (ss_hot_lowrc) | trim |
 
-The drawn OTA lags 3.6 deg at 20 MHz at tt (3.0 to 4.7 deg over the corners), its gm R_E is 0.94 to 0.99 and its noise factor 9 to 13 (ota_stab). The rows still unmet stand in signoff/pending with their reasons, and the design notes in doc/notes/ give each attempt. doc/design_review.rst keeps the review's findings and what covers each. runs/crossings.md holds the three crossed corners that the lock does not hold. doc/datasheet.md gives every figure with its curves, the trim procedure and the model.
+The gyrator runs at about 12.5 pF a node with R_E = 0.64 kOhm, because kT/C sets the white noise, and every OTA width and current scales with gm. The drawn OTA lags 3.6 deg at 20 MHz at tt (3.0 to 4.7 deg over the corners), its gm R_E is 0.94 to 0.99 and its noise factor 9 to 14 (ota_stab). Three targets of the design are missed and stated here with their figures: f0 drift reaches -4.75 % at ss_hot_lowrc against a target of 4 %, THD reaches -40.6 dBc at ss_hot against a target of -45 dBc, and the gain after trim is -0.20 dB at ff_hot against a target of -0.3 dB. The bank still steps 1.8 % at the slow end, so parts there can be refused (doc/notes/trim-slow-end-step.md). The rows still unmet stand in signoff/pending with their reasons, and the design notes in doc/notes/ give each attempt. doc/design_review.rst keeps the review's findings and what covers each. runs/crossings.md holds the three crossed corners that the lock does not hold. doc/datasheet.md gives every figure with its curves, the trim procedure and the model.
 
-`signoff run signoff/ifp_section.toml` signs off the drawn section alone: zero DRC errors in the kit's KLayout deck and in Magic, LVS matched (178 devices), and section_f0_tt -0.26 % on the extraction (SIGNOFF PASS). The section measures 196.2 x 219.0 um, 42,967 um2, and doc/ifp_section.png shows it.
+`signoff run signoff/ifp_section.toml` signs off the drawn section alone: zero DRC errors in the kit's KLayout deck and in Magic, LVS matched (182 devices), and section_f0_tt +0.01 % on the extraction (SIGNOFF PASS, same run). The section measures 207.6 x 241.3 um, 50,082 um2, and doc/ifp_section.png shows it.
 
 ## Set-up and use
 
@@ -65,7 +65,7 @@ make         # draws the section, then every bench at tt without mismatch and th
 make test    # regenerates the bank netlist, draws the section, runs signoff run on each configuration in signoff/, then the Tcl and model tests
 ```
 
-`make test` takes about 21 minutes on 8 cores, most of it the thd bench on the extracted section. `make layout` writes build/layout/ifp_section.gds and `make layout-plot` its picture. `make test-tcl` runs the Tcl tests alone: the trim procedure and its tester interface, the model's Icarus testbench, the model fit, the records and plot scripts, and the THD, response and flicker readers. `make test-trim`, `make test-thd` and `make test-model` run one set each. `make corners` runs every bench at every corner with mismatch and copies the table to runs/corners.md, and `make crossings` runs the crossed corners into runs/crossings.md. After `make test`, `make records` writes the model's records of the last signoff run into runs/ (about 9 minutes), and `make datasheet` makes the records and the datasheet's plots in doc/ (it needs gnuplot, from Debian's gnuplot-nox).
+`make test` takes about 26 minutes on 8 cores, most of it the thd bench on the extracted section. `make layout` writes build/layout/ifp_section.gds and `make layout-plot` its picture. `make test-tcl` runs the Tcl tests alone: the trim procedure and its tester interface, the model's Icarus testbench, the model fit, the records and plot scripts, and the THD, response and flicker readers. `make test-trim`, `make test-thd` and `make test-model` run one set each. `make corners` runs every bench at every corner with mismatch and copies the table to runs/corners.md, and `make crossings` runs the crossed corners into runs/crossings.md. After `make test`, `make records` writes the model's records of the last signoff run into runs/ (about 9 minutes), and `make datasheet` makes the records and the datasheet's plots in doc/ (it needs gnuplot, from Debian's gnuplot-nox).
 
 The macro has no logic: the trim bits are pins, and the code is stored by the chip around it. So there is no logic testbench, no configuration of kind block and no OpenROAD flow.
 

@@ -45,28 +45,28 @@ The OTAs lag 3 to 5 degrees at 20 MHz, which would raise each section's gain by 
 
 ## Performance
 
-Every figure below comes from one run, `make test` at commit 7617695, whose `signoff run signoff/ifpass.toml` left its table in build/signoff/ifpass/spec/table.md and values.csv (SIGNOFF OPEN, 19 of 21 rows met, 3 of 3 planted faults caught). The work tree then differed from that commit only in documents, which is why the run's commit file reads 7617695-dirty. The transistor rows simulate the drawn section's extracted netlist (capacitance only) with the buffers and the bias block from their schematics; signoff's own table says "on the schematic" beside every row because of those schematic blocks. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, R and C high), ss_hot (ss, 1.62 V, 85 C, R and C high), ff_hot (ff, 1.98 V, 85 C, R and C low) and ss_hot_lowrc (ss, 1.62 V, 85 C, R and C low). Mismatch is ten fixed-seed samples at tt.
+Every figure below comes from one run, `make test` at commit 2d3b59a, whose `signoff run signoff/ifpass.toml` left its table in build/signoff/ifpass/spec/table.md and values.csv (20 of 21 rows met, 3 of 3 planted faults caught; its verdict was SIGNOFF FAIL only because signoff/pending still listed the noise row, which the run met). The work tree then differed from that commit only in documents, which is why the run's commit file reads 7617695-dirty. The transistor rows simulate the drawn section's extracted netlist (capacitance only) with the buffers and the bias block from their schematics; signoff's own table says "on the schematic" beside every row because of those schematic blocks. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, R and C high), ss_hot (ss, 1.62 V, 85 C, R and C high), ff_hot (ff, 1.98 V, 85 C, R and C low) and ss_hot_lowrc (ss, 1.62 V, 85 C, R and C low). Mismatch is ten fixed-seed samples at tt.
 
 | Figure | Limit | tt | Worst of the five corners | Mismatch, worst | Netlist |
 |---|---|---|---|---|---|
-| f0 after a 27 C trim | within ±1 % | -0.24 % | -0.56 % (ff_hot) | +0.63 % | extracted |
-| trim code | 4 to 59 | 26 | 10 (ss_cold, ss_hot) to 50 (ff_hot, ss_hot_lowrc) | | extracted |
-| f0 drift after trim, at -20 C and 85 C | within ±5 % | +3.34 %, -4.52 % | -4.88 % (ss_hot_lowrc), +3.82 % (ff_hot) | | extracted |
-| -3 dB bandwidth after trim | 2.0 to 4.0 MHz | 3.04 MHz | 2.77 MHz (ff_hot), 3.20 MHz (ss_cold) | 2.97 to 3.09 MHz | extracted |
-| gain at f0 after trim | -4 to +1 dB | -1.38 dB | -1.99 dB (ss_hot_lowrc), -0.44 dB (ff_hot) | -1.64 to -0.76 dB | extracted |
-| THD, 100 mVpp at f0 | at most -40 dBc | -43.9 dBc | -40.2 dBc (ss_hot) | -43.4 dBc | extracted |
-| input-referred noise, 1 to 40 MHz | at most 250 µV rms | 273.6 µV (missed) | | | extracted |
-| power, with iref | at most 9 mW | 7.30 mW | | | extracted |
-| f0 at code 26, before trim | within ±3 % at tt | -0.24 % | | | extracted |
-| gain at f0 at code 26, before trim | -4 to +1 dB | -1.33 dB | +5.45 dB (ff_hot, missed), -3.85 dB (ss_hot) | | extracted |
-| output DC level error | within ±30 mV | -0.7 mV | -1.4 mV (ss_hot) | -5.5 mV | extracted |
+| f0 after a 27 C trim | within ±1 % | +0.02 % | +0.68 % (ss_cold, ss_hot) | -0.61 % | extracted |
+| trim code | 4 to 59 | 26 | 10 (ss_cold, ss_hot) to 50 (ss_hot_lowrc) | | extracted |
+| f0 drift after trim, at -20 C and 85 C | within ±5 % | +3.25 %, -4.39 % | -4.75 % (ss_hot_lowrc), +3.70 % (ff_hot) | | extracted |
+| -3 dB bandwidth after trim | 2.0 to 4.0 MHz | 3.08 MHz | 2.75 MHz (ff_hot), 3.28 MHz (ss_cold) | 3.00 to 3.13 MHz | extracted |
+| gain at f0 after trim | -4 to +1 dB | -1.53 dB | -1.91 dB (ss_hot_lowrc), -0.20 dB (ff_hot) | -1.97 to -0.81 dB | extracted |
+| THD, 100 mVpp at f0 | at most -40 dBc | -44.2 dBc | -40.6 dBc (ss_hot) | -43.1 dBc | extracted |
+| input-referred noise, 1 to 40 MHz | at most 250 µV rms | 249.4 µV, 104.6 µV of it flicker | | | extracted |
+| power, with iref | at most 9 mW | 8.76 mW | | | extracted |
+| f0 at code 26, before trim | within ±3 % at tt | +0.02 % | | | extracted |
+| gain at f0 at code 26, before trim | -4 to +1 dB | -1.48 dB | +5.53 dB (ff_hot, missed), -4.04 dB (ss_cold, missed) | | extracted |
+| output DC level error | within ±30 mV | -0.7 mV | -1.4 mV (ss_hot) | +8.2 mV | extracted |
 | OTA step overshoot | at most 15 % | 0 % | 0.03 % (ff_hot) | | extracted |
 | buffer level-loop overshoot | at most 15 % | 0.05 % | 0.15 % (ss_hot_lowrc) | | schematic |
 | start-up after a 1 µs supply ramp | at most 20 µs | 2.7 µs | 5.8 µs (ss_cold) | | extracted |
 | OTA headroom past Vdsat, 100 mVpp | at least 50 mV | 112 mV | 77 mV (ss_hot_lowrc) | | schematic OTA |
-| model f0 against the transistors | within ±1 % | +0.10 % | +0.15 % (ss_hot_lowrc) | | model and extracted |
-| THD, 200 mVpp at f0 (stretch) | at most -46 dBc | -35.4 dBc | -32.1 dBc (ss_hot) | | extracted |
-| rejection at 10.0 MHz after trim (stretch) | at least 30 dB | 32.0 dB | 29.8 dB (ss_hot_lowrc) | | extracted |
+| model f0 against the transistors | within ±1 % | +0.08 % | +0.13 % (ss_hot_lowrc) | | model and extracted |
+| THD, 200 mVpp at f0 (stretch) | at most -46 dBc | -35.8 dBc | -32.4 dBc (ss_hot) | | extracted |
+| rejection at 10.0 MHz after trim (stretch) | at least 30 dB | 31.9 dB | 29.9 dB (ss_hot_lowrc) | | extracted |
 
 The drawn OTA lags 3.0 to 4.7 degrees at 20 MHz over the corners, and its gm·R_E is 0.94 to 0.99 (ota_stab). The stretch rows gate nothing and are printed as they stand.
 
@@ -74,15 +74,15 @@ The drawn OTA lags 3.0 to 4.7 degrees at 20 MHz over the corners, and its gm·R_
 
 The plots are made by `make datasheet` (doc/plot_datasheet.tcl with gnuplot) from the run above and from the model records that `make records` (models/records.tcl) wrote from that run's model parameters into runs/model_trim_curve.csv and runs/model_thd.csv. Each plot names its run and netlist under it.
 
-The response after trim at each corner's own temperature, on transistors. The peak gain spans -2.0 to -0.4 dB and the -3 dB bandwidth 2.8 to 3.2 MHz.
+The response after trim at each corner's own temperature, on transistors. The peak gain spans -1.9 to -0.2 dB and the -3 dB bandwidth 2.75 to 3.28 MHz.
 
 ![Response after trim](datasheet_response.png)
 
-The model's f0 at every code at each corner's temperature. At 27 C the trim chooses code 26 at tt, 10 at the slow corners and 50 at the fast ones, well inside codes 4 to 59. Records this long are not simulated on transistors; the model's f0 holds to 0.15 % at the code of each corner's trim.
+The model's f0 at every code at each corner's temperature. At 27 C the trim chooses code 26 at tt, 10 at the slow corners and 49 to 50 at the fast ones, well inside codes 4 to 59. Records this long are not simulated on transistors; the model's f0 holds to 0.13 % at the code of each corner's trim.
 
 ![f0 against code](datasheet_trim_curve.png)
 
-f0 against temperature after a 27 C trim, on transistors. f0 falls as the part warms, because res_high_po's resistance rises with temperature, and the worst drift is -4.9 % at 85 C.
+f0 against temperature after a 27 C trim, on transistors. f0 falls as the part warms, because res_high_po's resistance rises with temperature, and the worst drift is -4.75 % at 85 C.
 
 ![Drift](datasheet_drift.png)
 
@@ -90,7 +90,7 @@ THD against input level at f0 from the model (lines), with the thd bench's trans
 
 ![THD against level](datasheet_thd.png)
 
-The output noise density at tt, from .noise on transistors. It peaks near 98 nV/√Hz at f0, and the input-referred total from 1 to 40 MHz is 273.6 µV rms.
+The output noise density at tt, from .noise on transistors. It peaks near 87 nV/√Hz at f0, and the input-referred total from 1 to 40 MHz is 249.4 µV rms.
 
 ![Output noise density](datasheet_noise.png)
 
@@ -190,25 +190,25 @@ The model bench gave, at each corner of the same run:
 
 | Corner | Code | Transistor f0 | Model f0 | model_f0 | Section Q | A2 (1/V) | A3 (1/V²) | Model THD 100 / 200 mVpp | thd bench 100 / 200 mVpp |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 26 | 19.951 MHz | 19.970 MHz | +0.10 % | 4.22 | 2.10 | -5.7 | -42.1 / -36.2 dBc | -43.9 / -35.4 dBc |
-| ss_cold | 10 | 20.635 MHz | 20.636 MHz | +0.01 % | 4.18 | 2.50 | -11.6 | -40.7 / -34.8 dBc | -43.0 / -34.4 dBc |
-| ss_hot | 10 | 19.069 MHz | 19.062 MHz | -0.04 % | 4.23 | 3.17 | -9.7 | -38.4 / -32.5 dBc | -40.2 / -32.1 dBc |
-| ff_hot | 49 | 19.387 MHz | 19.378 MHz | -0.05 % | 4.46 | 2.47 | -0.6 | -40.7 / -34.7 dBc | -42.4 / -33.7 dBc (code 50) |
-| ss_hot_lowrc | 50 | 18.989 MHz | 19.018 MHz | +0.15 % | 3.98 | 2.75 | -6.3 | -39.6 / -33.6 dBc | -41.4 / -33.1 dBc |
+| tt | 26 | 20.005 MHz | 20.020 MHz | +0.08 % | 4.17 | 2.03 | -5.4 | -42.4 / -36.4 dBc | -44.2 / -35.8 dBc |
+| ss_cold | 10 | 20.723 MHz | 20.726 MHz | +0.01 % | 4.09 | 2.38 | -10.8 | -41.0 / -35.2 dBc | -43.4 / -34.9 dBc |
+| ss_hot | 10 | 19.190 MHz | 19.183 MHz | -0.04 % | 4.18 | 3.06 | -9.7 | -38.7 / -32.8 dBc | -40.6 / -32.4 dBc |
+| ff_hot | 49 | 19.412 MHz | 19.400 MHz | -0.06 % | 4.48 | 2.48 | -0.7 | -40.7 / -34.7 dBc | -42.2 / -33.4 dBc |
+| ss_hot_lowrc | 50 | 18.995 MHz | 19.020 MHz | +0.13 % | 4.00 | 2.74 | -6.2 | -39.6 / -33.7 dBc | -41.6 / -33.2 dBc |
 
-The model's f0 holds to 0.15 % at every corner. Its THD is 1.7 to 2.3 dB worse than the transistors' at 100 mVpp and within 1 dB at 200 mVpp, because the transistors' HD2 grows by about 9 dB for each doubling of the level where one quadratic term gives 6 dB (doc/notes/model-q-law.md). At ff_hot the 27 C trim chose code 50 where the section's law gives 49, so the two THD columns there are one code apart.
+The model's f0 holds to 0.13 % at every corner. Its THD is 1.5 to 2.4 dB worse than the transistors' at 100 mVpp and within 1.3 dB at 200 mVpp, because the transistors' HD2 grows by about 9 dB for each doubling of the level where one quadratic term gives 6 dB (doc/notes/model-q-law.md).
 
 ## Layout
 
-The section (two OTAs, R1, R_z and both banks) is drawn in Magic from the kit's device generators by layout/ifp_section.tcl and measures 196.2 x 219.0 µm (42,967 µm²). The two banks are interleaved in one array with a ring of dummy units, R1 and both R_E lie side by side in one orientation, and each input follower has an isolated p-well of its own, tied to its source. The buffers and the bias block are not drawn yet; the macro's area is two sections plus those.
+The section (two OTAs, R1, R_z and both banks) is drawn in Magic from the kit's device generators by layout/ifp_section.tcl and measures 207.6 x 241.3 µm (50,082 µm²). The two banks are interleaved in one array with a ring of dummy units, R1 and both R_E lie side by side in one orientation, and each input follower has an isolated p-well of its own, tied to its source. The buffers and the bias block are not drawn yet; the macro's area is two sections plus those.
 
 ![Drawn section](ifp_section.png)
 
 ## Limitations
 
-- The input-referred noise is 273.6 µV against 250 µV at tt, 115 µV of it flicker. The OTAs' noise factor, about 11, is set by the mirror copies and shunts that the headroom rule sizes (doc/notes/ota-noise.md, three attempts).
-- Before trim, the gain at the filter's own f0 reaches +5.45 dB at ff_hot and +2.9 dB at ss_hot_lowrc, where the untrimmed f0 is near 25 MHz and the OTAs' lag at that frequency is no longer cancelled by R_z (doc/notes/filter-excess-phase.md). After trim the gain is within -2.0 to -0.4 dB at every corner. The same miss stands at the crossed corner ff with low R and C at 85 C and 1.62 V (runs/crossings.md).
-- The stretch rows are missed: THD at 200 mVpp is -32.1 dBc at worst against -46 dBc, and the rejection at 10.0 MHz is 29.8 dB at ss_hot_lowrc against 30 dB.
+- The input-referred noise is 249.4 µV at tt, within 250 µV by 0.6 µV, and 104.6 µV of it is flicker. The OTAs' noise factor, 9 to 14, is set by the mirror copies and shunts that the headroom rule sizes (doc/notes/ota-noise.md).
+- Before trim, the gain at the filter's own f0 reaches +5.53 dB at ff_hot and +2.92 dB at ss_hot_lowrc, and -4.04 dB at ss_cold, where the untrimmed f0 is near 25 MHz and the OTAs' lag at that frequency is no longer cancelled by R_z (doc/notes/filter-excess-phase.md). After trim the gain is within -1.9 to -0.2 dB at every corner. The same miss stands at the crossed corner ff with low R and C at 85 C and 1.62 V (runs/crossings.md).
+- The stretch rows are missed: THD at 200 mVpp is -32.4 dBc at worst against -46 dBc, and the rejection at 10.0 MHz is 29.9 dB at ss_hot_lowrc against 30 dB.
 - At the slow end of the bank a part whose best code lands more than about 0.88 % from 20.0 MHz is refused by the trim (see Production trim).
 - The buffers and the bias block are simulated from their schematics; only the section is drawn.
 - The model's distortion terms are fitted at one code per corner and carry no sign; its THD is about 2 dB pessimistic at 100 mVpp.
