@@ -23,7 +23,11 @@ vout out vcm 0
 set num_threads=1
 op
 * headroom over the 100 mVpp input range: vds beyond vdsat of each saturated device
+* Device parameters must be saved before the sweep, or ngspice keeps only their last point.
+save vstep#branch @m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xfb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xfb.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xsa.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsa.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsb.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xma.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xma.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmb.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpa.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpa.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xpm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 dc vstep -0.05 0.05 0.01
+let sweep_points = length(@m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vds])
+print sweep_points
 * every device's margin is printed under one name, and the row holds each of them
 let headroom_mv = 1000*vecmin(@m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 print headroom_mv
