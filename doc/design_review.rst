@@ -42,9 +42,10 @@ the third plan. Rows S1 to E5 quote ``make test`` at commit 2d3b59a.
      - serious
      - Shunt and copies sized for headroom first, nfet_01v8 at l=1.
      - ota_op prints headroom_mv over a 100 mVpp input, held by the own row ota_headroom
-       (at least 50 mV): 77 mV at ss_hot_lowrc, 51.4 mV at the crossing ff, low R and C, 85 C,
-       1.62 V. ota_stab prints xi, 9 to 13 against a budget of 5, and the noise row is listed
-       (see L2). thd is met at every corner.
+       (at least 50 mV). Until ota_op saved its device parameters it judged only the last point
+       of its sweep; over the whole input the shunt keeps 31.2 mV at ss_hot_lowrc, so the row is
+       missed and listed (doc/notes/ota-headroom-sweep.md). ota_stab prints xi, 9 to 14 against a
+       budget of 5. thd is met at every corner.
    * - R4
      - pfet_01v8's threshold puts the buffer's gate below vss and the PMOS diodes too low for the
        NMOS cascodes.
@@ -317,8 +318,9 @@ the third plan. Rows S1 to E5 quote ``make test`` at commit 2d3b59a.
        drift.
      - serious
      - The scaling keeps the lag and loop gain, so it spends neither; the drift moved the right way.
-     - ota_stab's phase and xi, noise, f0_drift and ota_headroom (77 mV worst) at every corner.
-       Open for the output stage.
+     - ota_stab's phase and xi, noise, f0_drift and ota_headroom at every corner. ota_headroom
+       is missed at the slow corners (31.2 mV at ss_hot_lowrc) once ota_op judges its whole sweep
+       (doc/notes/ota-headroom-sweep.md). Open.
    * - E3
      - A 1.4 % average step cannot cover the kit's extremes with a one-unit LSB.
      - serious

@@ -29,7 +29,7 @@ The OTAs lag 3 to 5 deg at 20 MHz, which would lift a section's gain by about 1.
 
 ## Results
 
-The section (two OTAs, R1, R_z and both banks) is drawn in Magic and every row of the whole filter simulates its extracted netlist (capacitance only). The buffers and the bias block are simulated from their schematics, which is why signoff's table says "on the schematic" beside each row. The figures below were printed by `signoff run signoff/ifpass.toml` in `make test` at commit 2d3b59a, at tt (1.8 V, 27 C) without mismatch and as the worst over the five locked corners. That run met 20 of the 21 rows and caught 3 of 3 faults. Its verdict was SIGNOFF FAIL only because signoff/pending still listed the noise row, which the run met, and the row was removed in the next commit. Only the rows marked in the table have ten mismatch samples at tt (f0_trim_mc, bandwidth_mc, gain_mc, thd_mc, out_level_mc).
+The section (two OTAs, R1, R_z and both banks) is drawn in Magic and every row of the whole filter simulates its extracted netlist (capacitance only). The buffers and the bias block are simulated from their schematics, which is why signoff's table says "on the schematic" beside each row. The figures below were printed by `signoff run signoff/ifpass.toml` in `make test` at commit 2d3b59a, at tt (1.8 V, 27 C) without mismatch and as the worst over the five locked corners. That run met 20 of the 21 rows and caught 3 of 3 faults, but its ota_op bench judged only the last point of its sweep. The corrected bench misses ota_headroom at the slow corners, and its figures come from `signoff sim signoff/ifpass.toml ota_op` on the same circuit. Its verdict was SIGNOFF FAIL only because signoff/pending still listed the noise row, which the run met, and the row was removed in the next commit. Only the rows marked in the table have ten mismatch samples at tt (f0_trim_mc, bandwidth_mc, gain_mc, thd_mc, out_level_mc).
 
 | Figure | Limit | tt | Worst of five corners | Bench |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ The section (two OTAs, R1, R_z and both banks) is drawn in Magic and every row o
 | buffer step overshoot | at most 15 % | 0.05 % | 0.15 % | buf_stab |
 | start-up | at most 20 us | 2.7 us | 5.8 us (ss_cold) | startup |
 | model f0 against the transistors, same code | within 1 % | +0.08 % | +0.13 % (ss_hot_lowrc) | model |
-| OTA headroom (own row, schematic OTA) | at least 50 mV | 112 mV | 77 mV (ss_hot_lowrc) | ota_op |
+| OTA headroom (own row, schematic OTA) | at least 50 mV | 61.6 mV | 31.2 mV (ss_hot_lowrc, missed, pending) | ota_op, corrected bench (doc/notes/ota-headroom-sweep.md) |
 | THD, 200 mVpp (stretch) | at most -46 dBc | -35.8 dBc | -32.4 dBc (ss_hot) | thd |
 | rejection at 10.0 MHz (stretch) | at least 30 dB | 31.9 dB | 29.9 dB (ss_hot_lowrc) | trim |
 

@@ -63,7 +63,7 @@ Every figure below comes from one run, `make test` at commit 2d3b59a, whose `sig
 | OTA step overshoot | at most 15 % | 0 % | 0.03 % (ff_hot) | | extracted |
 | buffer level-loop overshoot | at most 15 % | 0.05 % | 0.15 % (ss_hot_lowrc) | | schematic |
 | start-up after a 1 µs supply ramp | at most 20 µs | 2.7 µs | 5.8 µs (ss_cold) | | extracted |
-| OTA headroom past Vdsat, 100 mVpp | at least 50 mV | 112 mV | 77 mV (ss_hot_lowrc) | | schematic OTA |
+| OTA headroom past Vdsat, 100 mVpp | at least 50 mV | 61.6 mV | 31.2 mV (ss_hot_lowrc, missed) | | schematic OTA, corrected bench |
 | model f0 against the transistors | within ±1 % | +0.08 % | +0.13 % (ss_hot_lowrc) | | model and extracted |
 | THD, 200 mVpp at f0 (stretch) | at most -46 dBc | -35.8 dBc | -32.4 dBc (ss_hot) | | extracted |
 | rejection at 10.0 MHz after trim (stretch) | at least 30 dB | 31.9 dB | 29.9 dB (ss_hot_lowrc) | | extracted |

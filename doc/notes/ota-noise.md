@@ -25,15 +25,15 @@ Both banks, R_E, R1 and R_z were scaled for 1.25 times the capacitance at 1/1.25
 
 Figures from `signoff run signoff/ifpass.toml` in `make test` at commit 2d3b59a, on the extracted section (noise at tt only, as the row is stated):
 
-| Corner | phase20, deg | phase25, deg | xi | gm R_E | drift, % | THD, dBc (HD2) | headroom, mV |
+| Corner | phase20, deg | phase25, deg | xi | gm R_E | drift, % | THD, dBc (HD2) | headroom, mV (whole sweep) |
 |---|---|---|---|---|---|---|---|
-| tt | -3.58 | -4.47 | 11.6 | 0.974 | -4.39, +3.25 | -44.2 | 112 |
-| ss_cold | -3.04 | -3.80 | 13.6 | 0.991 | -4.70, +2.92 | -43.4 | 96 |
-| ss_hot | -4.24 | -5.30 | 11.3 | 0.965 | -4.70, +2.92 | -40.6 | 90 |
-| ff_hot | -4.72 | -5.90 | 10.0 | 0.954 | -3.37, +3.70 | -42.2 | 83 |
-| ss_hot_lowrc | -4.59 | -5.73 | 9.1 | 0.941 | -4.75, +2.97 | -41.6 | 77 |
+| tt | -3.58 | -4.47 | 11.6 | 0.974 | -4.39, +3.25 | -44.2 | 61.6 |
+| ss_cold | -3.04 | -3.80 | 13.6 | 0.991 | -4.70, +2.92 | -43.4 | 45.2 |
+| ss_hot | -4.24 | -5.30 | 11.3 | 0.965 | -4.70, +2.92 | -40.6 | 38.3 |
+| ff_hot | -4.72 | -5.90 | 10.0 | 0.954 | -3.37, +3.70 | -42.2 | 71.7 |
+| ss_hot_lowrc | -4.59 | -5.73 | 9.1 | 0.941 | -4.75, +2.97 | -41.6 | 31.2 |
 
-Noise at tt is 249.4 uV, 104.6 uV of it flicker. The device groups' shares of the output noise power are 61 % for the sections' nfet_01v8 (shunts, copies, switches and R_z's nfet), 21 % for their pfet_01v8_lvt (PMOS sources and output mirror), 8.6 % for their res_high_po and 7.4 % for their nfet_01v8_lvt (followers and cascodes). Power at tt is 8.76 mW against 7.30 mW before, and the drawn section grew from 42,967 to 50,082 um2.
+Noise at tt is 249.4 uV, 104.6 uV of it flicker. The device groups' shares of the output noise power are 61 % for the sections' nfet_01v8 (shunts, copies, switches and R_z's nfet), 21 % for their pfet_01v8_lvt (PMOS sources and output mirror), 8.6 % for their res_high_po and 7.4 % for their nfet_01v8_lvt (followers and cascodes). The headroom column comes from the corrected ota_op bench (ota-headroom-sweep.md). Power at tt is 8.76 mW against 7.30 mW before, and the drawn section grew from 42,967 to 50,082 um2.
 
 ## Status
 The noise row is met with 0.6 uV to spare, short of the 230 uV target. The next levers are degeneration of the PMOS sources, which have about 0.8 V of room, and gate area of the shunts and copies for flicker. Both add devices or move the da node, so both need the OTA redrawn. The power left under 9 mW (0.24 mW) does not allow a larger scale.
