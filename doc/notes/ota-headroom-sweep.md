@@ -17,4 +17,4 @@ benches/ota_op.sp saves vds and vdsat of every judged device before the sweep an
 | ff_hot | 71.7 mV |
 | ss_hot_lowrc | 31.2 mV |
 
-The shunt at the input's trough sets every one of these. The row is missed at the three slow corners and stands in signoff/pending. Every earlier figure of ota_headroom in the notes and the review table came from the last point only. The mirror's cascodes, which the row does not judge, leave saturation at some corners too (xpc1 at every corner but ss_cold), and they need a check of their own when the output stage is rebuilt.
+The shunt at the input's trough sets every one of these. At the crossed corners the same bench (`signoff sim crossings/ifpass_crossings.toml ota_op --samples 0`) gave 39.6 mV at ss with low R and C at -20 C, 87.6 mV at ff with high R and C at -20 C and 56.8 mV at ff with low R and C at 85 C and 1.62 V. runs/crossings.md was made before the fix, so its ota_headroom figures are last-point figures. The row is missed at the three slow corners and stands in signoff/pending. Every earlier figure of ota_headroom in the notes and the review table came from the last point only. The mirror's cascodes, which the row does not judge, leave saturation at some corners too (xpc1 at every corner but ss_cold), and they need a check of their own when the output stage is rebuilt.
