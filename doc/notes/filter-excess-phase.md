@@ -39,5 +39,8 @@ After trim the lead of a section is atan(R_z/R_E), and it must match the lag of 
 
 The lead follows the lag to within 1.2 deg at the locked corners and 1.7 deg at the crossings, against a spread of the lag itself of 3.4 and 4.1 deg. The residual is largest when cold, where the triode's share does not fall as fast as the OTAs' lag. The gain after trim also carries gm R_E, which falls to 0.93 and 0.94 at the hot corners with low R and lowers Q there.
 
+## Output stage
+Three attempts at the output stage itself are recorded in ota-output-stage.md. None reached 1.0 deg at every corner with the noise factor kept, and with every gate off da and an ideal mirror ff_hot still lags 1.5 deg.
+
 ## Status
 The gain row is met. The function row is missed at ff_hot and ss_hot_lowrc, by up to 4.5 dB on the extracted section, and stays in signoff/pending with its best figure. Getting it means a lag at or under 1 deg at 25 MHz with the noise kept, which this topology did not give in three attempts. The residual is set by the passives' spread of f0 before trim, not by the transistors.

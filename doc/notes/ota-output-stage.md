@@ -1,7 +1,7 @@
 # OTA: output stage for speed
 
 ## What we wanted
-The function row needs the OTA to lag at most 1.0 deg at 20 MHz at every corner, and today it lags 3.5 to 5.1 deg on the bench below. The noise factor ξ must not rise while we get there. Three output stages were tried on one OTA, each against the same bench as today's cell.
+The function row needs the OTA to lag at most 1.0 deg at 20 MHz at every corner, and today it lags 3.5 to 5.1 deg on the bench below. The noise factor ξ must not rise while we get there. Three output stages were tried on one OTA, each against the same bench as today's cell. "Today's" OTA here is the cell before the gyrator was scaled by 1.25 (commit f98440b). The scaling widens every device at the same length and current density, so the lag, ξ and headroom of each attempt carry over to the scaled cell.
 
 ## Bench
 ota_bench is a one-OTA deck in the style of ota_stab. inp is driven through 10 Ohm, inn sits on a stiff 0.9 V, and the output returns to 0.9 V through a 0 V source that reads its current. The bias lines come from ip/ifp_bias.sp. We ran it with plain ngspice at the five locked corners, using the kit's combined library with the passive corner swapped in as signoff does, one thread a run. Every OTA is a schematic with wire estimates: 15 fF on each internal node, and 40 fF more at da and db for the follower's p-well.
