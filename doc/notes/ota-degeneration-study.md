@@ -32,4 +32,4 @@ Noise at tt was 239.7 uV on the schematic, 86.2 uV of it flicker, against 284.9 
 - ota_stab's overshoot reaches 3.7 % at ss_cold.
 
 ## Status
-Not taken yet. Drift within 4 % and the noise target are both in reach with it, but it adds 14 resistors an OTA and a changed bias block, which the OTA and section layout scripts must draw before the extracted section can show it. Combined with the scaling of 1.25 now in the cell, the power would stay under 8.5 mW, since degeneration lowered it by about 0.6 mW.
+Not taken yet. Drift within 4 % and the noise target are both in reach with it, but it adds 14 resistors an OTA and a changed bias block, which the OTA and section layout scripts must draw before the extracted section can show it. Combined with the scaling of 1.25 now in the cell, we estimate the power at about 8.0 mW, since degeneration lowered it by about 0.6 mW at 10 pF; that combination was not simulated.
