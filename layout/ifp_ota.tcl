@@ -361,11 +361,11 @@ proc ifp_ota::check_trunks {trunks} {
             }
         }
     }
-    foreach one $trunks {
-        foreach other $trunks {
-            if {$one eq $other} continue
-            lassign $one xa a0 a1
-            lassign $other xb b0 b1
+    set count [llength $trunks]
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            lassign [lindex $trunks $i] xa a0 a1
+            lassign [lindex $trunks $j] xb b0 b1
             if {abs($xa - $xb) < $trunk_pitch - 1e-6 && $a0 < $b1 + 0.3 && $b0 < $a1 + 0.3} {
                 error "ifp_ota: tracks at x=$xa and x=$xb are closer than one pitch"
             }
@@ -674,10 +674,8 @@ proc ifp_ota::draw {{path ""}} {
         via2 $xb $y_jog
     }
 
-    set x_out $x_out_p
-
     # pm reaches the mirror gate through a jog above the P row
-    set pm_column [grid [expr {2 * $centre - $x_out}]]
+    set pm_column [grid [expr {2 * $centre - $x_out_p}]]
     set pm_stem [grid [dict get $devices xpm1 x]]
     stem_paint $pm_stem [expr {$pad_p + 0.1}] $y_pm
     paint_rect metal2 [expr {min($pm_stem, $pm_column) - 0.19}] [expr {$y_pm - 0.19}] \
@@ -692,7 +690,7 @@ proc ifp_ota::draw {{path ""}} {
         vss  [list metal1 0 0 $width $rail ground] \
         inp  [list metal3 [expr {$x_inp - 0.2}] $pin_bottom [expr {$x_inp + 0.2}] $pin_top signal] \
         inn  [list metal3 [expr {2 * $centre - $x_inp - 0.2}] $pin_bottom [expr {2 * $centre - $x_inp + 0.2}] $pin_top signal] \
-        out  [list metal3 [expr {$x_out - 0.2}] $pin_bottom [expr {$x_out + 0.2}] $pin_top signal] \
+        out  [list metal3 [expr {$x_out_p - 0.2}] $pin_bottom [expr {$x_out_p + 0.2}] $pin_top signal] \
         vbp  [list metal2 0 [expr {$y_vbp - $half_track}] $width [expr {$y_vbp + $half_track}] signal] \
         vcn  [list metal2 0 [expr {$y_vcn - $half_track}] $width [expr {$y_vcn + $half_track}] signal] \
         vcp  [list metal2 0 [expr {$y_vcp - $half_track}] $width [expr {$y_vcp + $half_track}] signal] \
