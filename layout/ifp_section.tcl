@@ -344,14 +344,18 @@ namespace eval section {
     set fixed_count [count $bank {^xfixed[0-9]+ }]
     set counts [lmap bit {0 1 2 3 4 5} { count $bank "^xunit${bit}_\[0-9\]+ " }]
 
-    # Bits of one bank over its grid, a column at a time from the bottom row ("-" a dummy). Each
-    # bit is point-symmetric about the centre, so that its centroid is the centre, and sits in runs
-    # one above the other, so that the bottom plates of a run join in met3 without tracks.
+    # Bits of one bank over its grid, a column at a time from the bottom row ("-" a dummy), in runs
+    # one above the other, so that the bottom plates of a run join in met3 without tracks. A bit's
+    # lanes down to its collector line stay at the node when the bit is off, so every bit should get
+    # about the same length of lane a unit. The middle column therefore stacks bits 0 to 3 upwards
+    # in order of weight, and bits 4 and 5 take the long lanes of the other columns. Each bit is
+    # mirrored about the middle column. Bits 0 to 2 are off centre in height, but a MIM gradient
+    # moves them by far less than the lanes would.
     set bank_plan {
         {5 5 5 5 5 5 5 5 5 5 5 5 5}
-        {5 5 5 4 4 4 4 4 4 4 4 3 3}
-        {- 3 3 2 2 1 0 1 2 2 3 3 -}
         {3 3 4 4 4 4 4 4 4 4 5 5 5}
+        {- 0 1 1 2 2 2 2 3 3 3 3 -}
+        {3 3 5 5 5 4 4 4 4 4 4 4 4}
         {5 5 5 5 5 5 5 5 5 5 5 5 5}
     }
     set bank_columns [llength $bank_plan]
@@ -429,10 +433,19 @@ namespace eval section {
     set vss_line [expr {[dict get $trim_y 0] + 1.2}]
     set ybot_line [expr {$vss_line + 0.8}]
     set switch_y [expr {$ybot_line + 1.0}]
+
+    # Collector lines 1.5 um apart, where 0.6 um coupled 10 to 18 fF from bit to bit. Coupling to
+    # a bit that is on stays at the node like wiring to vss, so spacing, not shielding.
+    set line_pitch 1.5
     foreach net $line_nets n {0 1 2 3 4 5 6 7 8 9 10 11} {
-        dict set line_y $net [expr {$switch_y + $switch_h + 1.2 + $n * 0.6}]
+        dict set line_y $net [expr {$switch_y + $switch_h + 1.2 + $n * $line_pitch}]
     }
-    set ay [expr {[dict get $line_y b5] + 1.4}]
+
+    # R_z and its poly half stand under fixed part b, above the ybot line, so the array rises
+    # when the fixed part's stack would leave them too little room
+    set stack_h [expr {$fixed_count * ($fixed_h + 1.2) - 1.2}]
+    set rz_room [expr {[lindex [size $rz_def] 1] + [lindex [size $rzp_def] 1] + 6.2}]
+    set ay [expr {max([dict get $line_y b5] + 1.4, $ybot_line + 1.2 + $rz_room + $stack_h - $array_h)}]
 
     # widths, from the left: vss line, fixed part a, array, fixed part b, ybot and vss lines
     set vss_left 1.0
@@ -478,7 +491,7 @@ namespace eval section {
         set n 0
         foreach net [lsort -unique [lmap run $runs { lindex $run 0 }]] {
             incr n
-            set lane_x [expr {$strip_x - 0.8 * $n}]
+            set lane_x [expr {$strip_x - 1.6 * $n}]
             set top 0
             foreach run $runs {
                 lassign $run run_net row
@@ -582,18 +595,22 @@ namespace eval section {
         rect metal3 [expr {$px2 - 0.5}] [expr {($py1 + $py2) / 2.0 - 2.0}] $ybot_x [expr {($py1 + $py2) / 2.0 + 2.0}]
     }
 
-    # bit switches in a row under the collector lines, bank a under the left half, b under the right
+    # Bit switches in a row under the collector lines, bit 0 of each bank nearest the middle and
+    # bank a leftwards from it, b rightwards. The small bits' units sit in the middle columns, so
+    # their lines stay short; every fF on an off bit's line stays at the node and a line of the same
+    # length on every bit makes the carries step unevenly.
     set lane_xs [concat {*}[dict values $lanes]]
-    foreach side {a b} start [list [expr {$ax + 1.0}] [expr {$middle_x + 1.0}]] {
-        set x $start
+    foreach side {a b} direction {-1 1} {
+        set edge [expr {$middle_x + $direction * 1.0}]
         foreach params $switch_params bit {0 1 2 3 4 5} {
             set net $side$bit
             set def [cell_for sky130_fd_pr__nfet_01v8 $params]
             lassign [drain_span $def] d1 d2
+            set x [expr {$direction > 0 ? $edge : $edge - [lindex [size $def] 0]}]
 
             # the drain rises to its line in met2, so it must find a gap between the lanes
             while {[lindex [clearest [expr {$x + $d1 + 0.15}] [expr {$x + $d2 - 0.15}] $lane_xs] 1] < 0.6} {
-                set x [expr {$x + 0.2}]
+                set x [expr {$x + $direction * 0.2}]
             }
             set riser [lindex [clearest [expr {$x + $d1 + 0.15}] [expr {$x + $d2 - 0.15}] $lane_xs] 0]
             set m [mos sky130_fd_pr__nfet_01v8 switch_$net $params $x $switch_y]
@@ -629,7 +646,8 @@ namespace eval section {
             rect metal3 [expr {$gate_x - 0.25}] [dict get $trim_y $bit] [expr {$gate_x + 0.25}] $gy
             stack $gate_x [dict get $trim_y $bit] m2 m3
             dict set gate_at $net $gate_x
-            set x [expr {[lindex [dict get $m outline] 2] + 1.6}]
+            set edge [lindex [dict get $m outline] [expr {$direction > 0 ? 2 : 0}]]
+            set edge [expr {$edge + $direction * 1.6}]
         }
     }
 
