@@ -37,9 +37,6 @@ xbank top 0 0 0 high 0 high high 0 ifp_capbank
 set num_threads=1
 save x vbank#branch
 
-* The production trim runs at 27 C, so the codes and steps that it meets are those at 27 C.
-option temp=27
-
 * bank capacitance at code 26
 ac lin 1 20e6 20e6
 let c_bank26_pf = abs(imag(vbank#branch)) / (2*pi*20e6) * 1e12

@@ -348,9 +348,9 @@ namespace eval section {
     # one above the other, so that the bottom plates of a run join in met3 without tracks. A bit's
     # lanes down to its collector line stay at the node when the bit is off, so every bit should get
     # about the same length of lane a unit. The middle column therefore stacks bits 0 to 3 upwards
-    # in order of weight, and bits 4 and 5 take the long lanes of the other columns. Each bit is
-    # mirrored about the middle column. Bits 0 to 2 are off centre in height, but a MIM gradient
-    # moves them by far less than the lanes would.
+    # in order of weight, and bits 4 and 5 take the long lanes of the other columns. Each bit has
+    # as many units either side of the middle column, at the same distance. Bits 0 to 2 are off
+    # centre in height, but a MIM gradient moves them by far less than the lanes would.
     set bank_plan {
         {5 5 5 5 5 5 5 5 5 5 5 5 5}
         {3 3 4 4 4 4 4 4 4 4 5 5 5}

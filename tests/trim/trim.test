@@ -307,6 +307,19 @@ test verify-beyond {a best code 1.05 % off is refused after repeated readings} -
     ::ifpass_trim::trim [::synthetic::filter [::synthetic::untrimmed_for 26 0.0105 0.02232] 0.02232]
 } -returnCodes error -match glob -result "*verification failed at code 26 (f0 20.2* MHz, +1.0* % from 20.0 MHz*25 readings a frequency)"
 
+# The bank steps at most 1.55 % a code, so the best code of a part lies at most 0.78 % off, and at
+# code 26 a slope of 0.0155 is that step. A best code 0.9 % off needs a step of at least 1.8 %.
+test verify-coarse-step {a part half a 1.55 % step off at the coarsest step is returned after repeated readings} -body {
+    set result [::ifpass_trim::trim [::synthetic::filter [::synthetic::untrimmed_for 26 0.00775 0.0155] 0.0155]]
+    set error [trim_error $result]
+    list [dict get $result code] [expr {$error > 0.0072 && $error < 0.0080}] [dict get $result readings]
+} -result {27 1 25}
+
+test verify-coarse-0.9 {a best code 0.9 % off at a 1.82 % step is returned after repeated readings} -body {
+    set result [::ifpass_trim::trim [::synthetic::filter [::synthetic::untrimmed_for 26 0.009 0.0182] 0.0182]]
+    list [dict get $result code] [format %.2f [expr {100.0 * [trim_error $result]}]] [dict get $result readings]
+} -result {26 0.90 25}
+
 test verify-guard {the guard band follows the stated repeatability} -setup {
     set saved $::ifpass_trim::repeatability_db
 } -body {

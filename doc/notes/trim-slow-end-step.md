@@ -11,3 +11,6 @@ The procedure never returns such a part outside 1 %: its verification accepts on
 
 ## Fix, not taken
 A smaller unit capacitor (0.104 pF still reaches codes 4 to 59 at the kit's extremes) would bring the step at the slow end to about 1.5 %, and a binary bank with the LSB sized up by 10 % would take out the carry step. Both change the bank, the drawn section and every row, so they are left for the next revision of the bank, and the refusal band is stated in the datasheet.
+
+## Later change
+The bank was rebuilt with a 0.130 pF unit and a larger fixed part, and its drawn lanes were rearranged so that the small bits keep less wiring (capbank-low-end-step.md). On the extraction at 27 C its largest step is now 1.48 %, at the carry from code 15 to 16, and the 20 MHz code at the slow extreme is 7.1. A best code then lies at most 0.74 % off, and the budget adds to 0.89 %, so no part is refused for the step.
