@@ -16,9 +16,11 @@ namespace eval ::ifpass_trim {
     # however many readings it holds
     variable max_sweeps 8
 
-    # Design slope of 1/f0 against code. Each code adds one 0.124 pF unit to banks of 10 pF
-    # at code 26, and 1/f0 is proportional to the bank capacitance because both the node
-    # and the gyrator banks move together, so 1/f0 grows by 1.24 % of 1/(20.0 MHz) a code.
+    # Design slope of 1/f0 against code, 1.24 % of 1/(20.0 MHz) a code. 1/f0 is proportional
+    # to the node capacitance, because both the node and the gyrator banks move together. The
+    # bank now adds one 0.130 pF unit to nodes of about 12.4 pF at code 26, about 1.05 % a code
+    # on the extracted section at tt (capbank bench, codes 22 to 30), 0.85 times this figure and
+    # well inside the window below, which only has to catch a slope far from the bank's.
     variable design_slope [expr {0.0124 / 20.0e6}]
     variable slope_low 0.5
     variable slope_high 2.0
@@ -37,14 +39,14 @@ namespace eval ::ifpass_trim {
     # window has its ends about 1.4 dB down.
     variable fit_depth_db 2.0
 
-    # Repeatability of one gain reading, one standard deviation in dB. At the slow end of the
-    # bank one code moves f0 by 1.6 %, and the budget there is
-    #   half step 0.80 % + estimate 0.03 % + fitted peak to -3 dB centre 0.07 % + guard band 0.10 % = 1.00 %
-    # The guard band is three standard deviations of the verified f0, so 0.033 %. The nine-point
+    # Repeatability of one gain reading, one standard deviation in dB. The bank's largest step
+    # is 1.48 % on the extracted section, and the budget there is
+    #   half step 0.74 % + estimate 0.03 % + fitted peak to -3 dB centre 0.07 % + guard band 0.16 % = 1.00 %
+    # The guard band is three standard deviations of the verified f0, so 0.053 %. The nine-point
     # fit moves f0 by about 0.9 % for each dB on single readings, and by 0.9 / sqrt(25) = 0.18 %
-    # a dB on the repeat in the ambiguous band, so a reading may scatter by 0.033 / 0.18 = 0.18 dB
+    # a dB on the repeat in the ambiguous band, so a reading may scatter by 0.053 / 0.18 = 0.29 dB
     # at most. We state 0.1 dB because single-reading fits cannot always tell the best code
-    # (0.75 % off, say) from its neighbour (then 0.86 % off), and the neighbour needs the room.
+    # (0.65 % off, say) from its neighbour (then 0.83 % off), and the neighbour needs the room.
     variable repeatability_db 0.1
     variable guard_sigmas 3.0
     variable repeat_readings 25
