@@ -20,7 +20,7 @@ xbias_buf vdd 0 iref_buf vref_buf bvcm1 bvcm2 bvbn bvbp bvcn bvcp ifp_bias
 
 * OTA: tone on inp, inn on the stiff 0.9 V, output current read by a 0 V source to 0.9 V
 vota inp vcm dc 0 sin(0 50m 20e6)
-xota vdd 0 inp vcm oout ovbp ovcn ovcp ifp_ota
+xota vdd 0 inp vcm oout ovbn ovcn ovcp ifp_ota
 viout oout vcm 0
 cota oout 0 0.2p
 

@@ -10,14 +10,16 @@ rref refsrc vref 1k
 iref vdd iref 10u
 xbias vdd 0 iref vref vcm1 vcm2 vbn vbp vcn vcp ifp_bias
 
-* The devices of xrz, xrzp1 and xrzp2 in ip/ifp_section.sp and of xre in ip/ifp_ota.sp, each
-* driven by 10 mV from a source that reads its current. The triode sits at vds = 0 in the filter.
+* The devices of xrz, xrzp1 and xrzp2 in ip/ifp_section.sp and of R_E (xre1 to xre3) in
+* ip/ifp_ota.sp, each driven by 10 mV from a source that reads its current. The triode sits at vds = 0 in the filter.
 vz zin 0 0
 xrzp1 zin zmid 0 sky130_fd_pr__res_high_po w=5.73 l=0.6
 xrzp2 zin zmid 0 sky130_fd_pr__res_high_po w=5.73 l=0.6
 xrz zmid vbn 0 0 sky130_fd_pr__nfet_01v8 w=330 l=0.5 nf=30 ad=95.7 as=95.7 pd=360 ps=360
 vre rein 0 0
-xre rein 0 0 sky130_fd_pr__res_high_po w=2.85 l=4.36
+xre1 rein re1 0 sky130_fd_pr__res_high_po w=2.85 l=0.61
+xre2 re1 re2 0 sky130_fd_pr__res_high_po w=2.85 l=0.61
+xre3 re2 0 0 sky130_fd_pr__res_high_po w=2.85 l=0.61
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ vcm vcm 0 0.9
 * their vdsat cannot be probed. Wire loads do not move a DC operating point.
 vstep drive vcm dc 0
 rdrive drive inp 50
-xdut vdd 0 inp vcm out vbp vcn vcp ifp_ota
+xdut vdd 0 inp vcm out vbn vcn vcp ifp_ota
 vout out vcm 0
 
 .control

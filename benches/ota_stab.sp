@@ -44,9 +44,13 @@ hnoise inoise 0 vnoise 1
 
 * R_E alone, for gm*R_E, and a shorted one whose current noise is the reference for xi
 vre retop 0 1
-xre retop 0 0 sky130_fd_pr__res_high_po w=2.85 l=4.36
+xre1 retop re1 0 sky130_fd_pr__res_high_po w=2.85 l=0.61
+xre2 re1 re2 0 sky130_fd_pr__res_high_po w=2.85 l=0.61
+xre3 re2 0 0 sky130_fd_pr__res_high_po w=2.85 l=0.61
 vrn rnoise 0 0
-xrn rnoise 0 0 sky130_fd_pr__res_high_po w=2.85 l=4.36
+xrn1 rnoise rn1 0 sky130_fd_pr__res_high_po w=2.85 l=0.61
+xrn2 rn1 rn2 0 sky130_fd_pr__res_high_po w=2.85 l=0.61
+xrn3 rn2 0 0 sky130_fd_pr__res_high_po w=2.85 l=0.61
 hrn irnoise 0 vrn 1
 
 .control

@@ -1,9 +1,18 @@
 * ifp_ota: linear OTA, flipped-voltage-follower inputs, gm = 1/R_E
-.subckt ifp_ota vdd vss inp inn out vbp vcn vcp
+.subckt ifp_ota vdd vss inp inn out vbn vcn vcp
+
+* PMOS source reference
+* One vbn unit (10 uA) into one PMOS unit over 31.25 times the source resistor, so xpa and xpb
+* mirror it at 312 uA with 0.35 V across their own resistors. The section draws these three.
+xnr  pg  vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpr  pg  pg  qr  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrr  qr  vdd vss sky130_fd_pr__res_high_po w=0.35 l=34.25
 
 * input side a (inp)
-* 31 units of vbp, 312 uA
-xpa  da  vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=125 l=1 nf=10 ad=36.3 as=36.3 pd=133 ps=133
+* 1.12 kOhm under the source, gm R near 3, divides the source's noise current by about 4 and
+* raises the output resistance at da. The resistor sits in an n-well of its own at vdd.
+xpa  da  pg  qa  vdd sky130_fd_pr__pfet_01v8_lvt w=125 l=1 nf=10 ad=36.3 as=36.3 pd=133 ps=133
+xrsa qa  vdd vdd sky130_fd_pr__res_high_po w=1.41 l=3.66
 * Follower in its own isolated p-well with the body at its source, so that v(sa) follows the gate
 * one for one instead of 1/(1+eta). w=200 holds v(sa) near 0.34 V at tt and 0.29 V at ss_cold.
 * No cascode on its drain: at ff_hot the shunt's vgs leaves no room for one (see doc/notes).
@@ -16,11 +25,16 @@ xma  oa  da  vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=2 ad=7.25 as=7.25 pd=27
 * lvt cascode at the follower's density puts v(oa) near v(sa), so the copy sees the shunt's vds
 xoa  out vcn oa  vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=4 ad=14.5 as=14.5 pd=55 ps=55
 
-* degeneration, 0.64 kOhm, same width and orientation as R1 so that Q tracks
-xre  sa  sb  vss sky130_fd_pr__res_high_po w=2.85 l=4.36
+* degeneration R_E, 0.64 kOhm in three short segments drawn by the section
+* The contact heads carry no temperature coefficient in the kit's model, so short segments lower
+* R_E's coefficient. R1 is twelve of the same segment, so Q = R1'/R_E tracks.
+xre1 sa  re1 vss sky130_fd_pr__res_high_po w=2.85 l=0.61
+xre2 re1 re2 vss sky130_fd_pr__res_high_po w=2.85 l=0.61
+xre3 re2 sb  vss sky130_fd_pr__res_high_po w=2.85 l=0.61
 
 * input side b (inn)
-xpb  db  vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=125 l=1 nf=10 ad=36.3 as=36.3 pd=133 ps=133
+xpb  db  pg  qb  vdd sky130_fd_pr__pfet_01v8_lvt w=125 l=1 nf=10 ad=36.3 as=36.3 pd=133 ps=133
+xrsb qb  vdd vdd sky130_fd_pr__res_high_po w=1.41 l=3.66
 xfb  db  inn sb  sb  sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=16 ad=57.5 as=57.5 pd=213 ps=213
 xsb  sb  db  vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=4 ad=14.5 as=14.5 pd=55 ps=55
 xmb  ob  db  vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=2 ad=7.25 as=7.25 pd=27.5 ps=27.5

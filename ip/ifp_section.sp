@@ -5,18 +5,29 @@
 * 1/1.25 of R_E, because kT/C sets the white noise. Every OTA width and current scales with gm,
 * so the OTA's lag and noise factor stay as they were at 10 pF.
 
-* R1, 2.53 kOhm, same poly width as R_E so that Q = R1'/R_E tracks
-* With the 290 Ohm driver (the buffer's output resistance) R1' is 2.82 kOhm, a little over
+* R1, 2.55 kOhm as twelve segments of R_E's segment, so that Q = R1'/R_E tracks with temperature
+* With the 290 Ohm driver (the buffer's output resistance) R1' is 2.84 kOhm, a little over
 * 4.3 R_E, which makes up for the OTAs' output conductance and the buffer's load at x.
-xr1 in x vss sky130_fd_pr__res_high_po w=2.85 l=20.97
+xr1a in  r1a vss sky130_fd_pr__res_high_po w=2.85 l=0.61
+xr1b r1a r1b vss sky130_fd_pr__res_high_po w=2.85 l=0.61
+xr1c r1b r1c vss sky130_fd_pr__res_high_po w=2.85 l=0.61
+xr1d r1c r1d vss sky130_fd_pr__res_high_po w=2.85 l=0.61
+xr1e r1d r1e vss sky130_fd_pr__res_high_po w=2.85 l=0.61
+xr1f r1e r1f vss sky130_fd_pr__res_high_po w=2.85 l=0.61
+xr1g r1f r1g vss sky130_fd_pr__res_high_po w=2.85 l=0.61
+xr1h r1g r1h vss sky130_fd_pr__res_high_po w=2.85 l=0.61
+xr1i r1h r1i vss sky130_fd_pr__res_high_po w=2.85 l=0.61
+xr1j r1i r1j vss sky130_fd_pr__res_high_po w=2.85 l=0.61
+xr1k r1j r1k vss sky130_fd_pr__res_high_po w=2.85 l=0.61
+xr1l r1k x   vss sky130_fd_pr__res_high_po w=2.85 l=0.61
 
 * C1 at x
 xc1 x vss vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
 
 * gyrator: ota1 integrates x onto y, ota2 returns -gm*y to x
 * y is a port only so that ota_stab can hold it at vcm and judge the drawn ota1.
-xota1 vdd vss x vcm y vbp vcn vcp ifp_ota
-xota2 vdd vss vcm y x vbp vcn vcp ifp_ota
+xota1 vdd vss x vcm y vbn vcn vcp ifp_ota
+xota2 vdd vss vcm y x vbn vcn vcp ifp_ota
 
 * bank at y, returned through the lead R_z
 xc2 y ybot vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank

@@ -1,14 +1,14 @@
-# Magic layout of one ifp_ota, degeneration resistor left to the section
+# Magic layout of one ifp_ota, with R_E and the PMOS source reference left to the section
 
 namespace eval ifp_ota {
     variable here [file dirname [file normalize [info script]]]
     variable netlist [file normalize [file join $here .. ip ifp_ota.sp]]
     variable cellname ifp_ota_core
-    variable ports {vdd vss inp inn out vbp vcn vcp sa sb}
+    variable ports {vdd vss inp inn out vbn vcn vcp pg sa sb}
 
     # Drain, gate, source and body of every device, as the layout wires them
     variable wiring {
-        xpa  {da  vbp vdd vdd}   xpb  {db  vbp vdd vdd}
+        xpa  {da  pg  qa  vdd}   xpb  {db  pg  qb  vdd}
         xfa  {da  inp sa  sa}    xfb  {db  inn sb  sb}
         xsa  {sa  da  vss vss}   xsb  {sb  db  vss vss}
         xma  {oa  da  vss vss}   xmb  {ob  db  vss vss}
@@ -32,7 +32,7 @@ namespace eval ifp_ota {
 
     # Strap depth from the gate-contact edge of the diffusion, per row and net
     variable strap_depth {
-        p {da 0 out 0 pd2 1 db 0 pm 0 pd1 1}
+        p {da 0 out 0 pd2 1 db 0 pm 0 pd1 1 qa 1 qb 1}
         f {da 0 sa 1 db 0 sb 1}
         n {sa 0 out 0 oa 1 sb 0 pm 0 ob 1}
     }
@@ -84,6 +84,8 @@ proc ifp_ota::number {text} {
 
 proc ifp_ota::read_devices {path} {
     variable wiring
+    variable source_resistor
+    unset -nocomplain source_resistor
     set handle [open $path]
     set text [read $handle]
     close $handle
@@ -116,7 +118,20 @@ proc ifp_ota::read_devices {path} {
                 lappend nodes $word
             }
         }
-        if {$name eq "xre"} continue
+        if {[regexp {^xre[0-9]+$} $name] || $name in {xnr xpr xrr}} continue
+        if {$name in {xrsa xrsb}} {
+            variable source_resistor
+            set expected [dict get {xrsa {qa vdd vdd} xrsb {qb vdd vdd}} $name]
+            if {$nodes ne $expected || $model ne "sky130_fd_pr__res_high_po"} {
+                error "ifp_ota: $name must be a res_high_po on $expected"
+            }
+            set size [list [number [dict get $params w]] [number [dict get $params l]]]
+            if {[info exists source_resistor] && $size ne $source_resistor} {
+                error "ifp_ota: xrsa and xrsb differ, the layout draws them as mirror images"
+            }
+            set source_resistor $size
+            continue
+        }
         if {![dict exists $wiring $name]} {
             error "ifp_ota: $name in $path has no place in the layout"
         }
@@ -134,6 +149,9 @@ proc ifp_ota::read_devices {path} {
         if {![dict exists $devices $name]} {
             error "ifp_ota: $name is missing from .subckt ifp_ota in $path"
         }
+    }
+    if {![info exists source_resistor]} {
+        error "ifp_ota: xrsa and xrsb are missing from .subckt ifp_ota in $path"
     }
 
     # matched pairs must be alike, or side b is no mirror of side a
@@ -274,6 +292,40 @@ proc ifp_ota::pads {device} {
         lappend result [list [expr {$x - $half}] [expr {$x + $half}]]
     }
     return $result
+}
+
+# The source resistor in an n-well ring of its own, turned a quarter so that its heads lie left
+# and right.  Returns the cell, its half length and height, and the heads' distance from its centre.
+proc ifp_ota::source_resistor_cell {} {
+    variable source_resistor
+    variable here
+    lassign $source_resistor w l
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]] \
+        l $l n_guard 1 viagl 100 viagr 100]
+    set folder [file join $here .. build ifp_ota cells]
+    file mkdir $folder
+    cellname filepath $cell $folder
+    writeall force $cell
+    set handle [open [file join $folder $cell.mag]]
+    set layer ""
+    set wells {}
+    set heads {}
+    foreach line [split [read $handle] \n] {
+        regexp {^<< (\S+) >>} $line -> layer
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} {
+            if {$layer eq "nwell"} {lappend wells [list $x0 $y0 $x1 $y1]}
+            if {$layer eq "xpolycontact"} {lappend heads [expr {($y0 + $y1) / 400.0}]}
+        }
+    }
+    close $handle
+    # making the cell leaves the box in it; setting the box's values brings it back
+    box values 0 0 0 0
+    lassign [lindex $wells 0] x0 y0 x1 y1
+    if {[llength $wells] != 1 || [llength $heads] != 2 || $x0 != -$x1 || $y0 != -$y1} {
+        error "ifp_ota: the resistor $cell is not the centred n-well ring the layout expects"
+    }
+    dict create cell $cell half_length [expr {$y1 / 200.0}] half_height [expr {$x1 / 200.0}] \
+        head [expr {abs([lindex $heads 0])}]
 }
 
 # ---- wiring pieces --------------------------------------------------------------
@@ -466,8 +518,13 @@ proc ifp_ota::draw {{path ""}} {
     set devices [place_row $devices [dict get $rows p] $partner $centre $pad_p]
     set y_pm [expr {$pad_p + 0.8}]
     set y_vcp [expr {$y_pm + $track_pitch}]
-    set y_vbp [expr {$y_vcp + $track_pitch}]
-    set height [grid [expr {ceil(($y_vbp + 0.5 + $rail) / 0.01) * 0.01}]]
+    set y_pg [expr {$y_vcp + $track_pitch}]
+    set y_vbn [expr {$y_pg + $track_pitch}]
+
+    # source resistors above the tracks, under the vdd rail
+    set resistor [source_resistor_cell]
+    set y_rs [grid [expr {$y_vbn + $track / 2.0 + 0.5 + [dict get $resistor half_height]}]]
+    set height [grid [expr {ceil(($y_rs + [dict get $resistor half_height] + 0.1 + $rail) / 0.01) * 0.01}]]
 
     dict for {name device} $devices {instantiate $name $device}
 
@@ -602,10 +659,10 @@ proc ifp_ota::draw {{path ""}} {
 
     # bias tracks, full width so that neighbours abut
     set half_track [expr {$track / 2.0}]
-    foreach {net y} [list vcn $y_vcn vcp $y_vcp vbp $y_vbp] {
+    foreach {net y} [list vcn $y_vcn vcp $y_vcp pg $y_pg vbn $y_vbn] {
         paint_rect metal2 0 [expr {$y - $half_track}] $width [expr {$y + $half_track}]
     }
-    foreach {name y} [list xoa $y_vcn xob $y_vcn xpa $y_vbp xpb $y_vbp xpc1 $y_vcp xpc2 $y_vcp] {
+    foreach {name y} [list xoa $y_vcn xob $y_vcn xpa $y_pg xpb $y_pg xpc1 $y_vcp xpc2 $y_vcp] {
         lassign [dict get $bars $name] x0 x1
         set device [dict get $devices $name]
         set from [expr {[dict get $device pad_y] + [dict get $device contact] * 0.1}]
@@ -624,6 +681,7 @@ proc ifp_ota::draw {{path ""}} {
     lassign [dict get $straps n sa] sa_n y_sa_n
     lassign [dict get $straps n out] out_n y_out_n
     lassign [dict get $straps p out] out_p y_out_p
+    lassign [dict get $straps p qa] qa_p y_qa_p
 
     # Side a's tracks: da and sa one pitch apart from the inner end of the follower's da
     # strap, out and inp one pitch apart from the outer end of the N row's out strap.  out
@@ -634,6 +692,12 @@ proc ifp_ota::draw {{path ""}} {
     set x_inp [grid [expr {$x_out - $trunk_pitch}]]
     set x_out_p [lindex [landing $out_p] 1]
     set y_jog [lindex $above_f 0]
+
+    # qa climbs from the outer part of its strap to the inner head of the source resistor, which
+    # sits as far out as the cell's edge allows
+    set x_qa [grid [expr {max([lindex [landing $qa_p] 0], \
+        $side_margin + [dict get $resistor half_length] + [dict get $resistor head])}]]
+    set x_rs [expr {$x_qa - [dict get $resistor head]}]
     set trunks [dict create \
         da [list [list $x_da [expr {$y_stack_n - 0.2}] [expr {$y_da_p + 0.2}] \
                 [list [list $y_stack_n [landing [dict get $bars xsa]] stack] \
@@ -645,7 +709,9 @@ proc ifp_ota::draw {{path ""}} {
                   [list $x_out_p [expr {$y_jog - 0.2}] [expr {$height - $pin_inset}] \
                  [list [list $y_out_p [landing $out_p] via]]]] \
         inp [list [list $x_inp [expr {$y_stack_f - 0.2}] [expr {$height - $pin_inset}] \
-                 [list [list $y_stack_f [landing [dict get $bars xfa]] stack]]]]]
+                 [list [list $y_stack_f [landing [dict get $bars xfa]] stack]]]] \
+        qa [list [list $x_qa [expr {$y_qa_p - 0.2}] [expr {$y_rs + 0.2}] \
+                [list [list $y_qa_p [landing $qa_p] via] [list $y_rs [list $x_qa $x_qa] stack]]]]]
     check_trunks [concat {*}[dict values $trunks]]
 
     foreach side {a b} {
@@ -682,6 +748,21 @@ proc ifp_ota::draw {{path ""}} {
         [expr {max($pm_stem, $pm_column) + 0.19}] [expr {$y_pm + 0.19}]
     via2 $pm_column $y_pm
 
+    # source resistors: the inner head on qa's trunk, the outer head and the ring up to vdd
+    foreach side {a b} {
+        set m [expr {$side eq "a" ? 1 : -1}]
+        set off [expr {$side eq "a" ? 0 : 2 * $centre}]
+        set x [grid [expr {$off + $m * $x_rs}]]
+        box position [grid $x]um [grid $y_rs]um
+        getcell [dict get $resistor cell] 90 child 0 0
+        identify xrs$side
+        select clear
+        set outer [expr {$x - $m * [dict get $resistor head]}]
+        set ring_top [expr {$y_rs + [dict get $resistor half_height] - 0.3}]
+        paint_rect metal1 [expr {$outer - 0.3}] $y_rs [expr {$outer + 0.3}] $ring_top
+        paint_rect metal1 [expr {$x - 2.0}] $ring_top [expr {$x + 2.0}] [expr {$height - $rail + 0.01}]
+    }
+
     # ports, in the order of the schematic
     set pin_top [expr {$height - $pin_inset}]
     set pin_bottom [expr {$pin_top - 1.0}]
@@ -691,7 +772,8 @@ proc ifp_ota::draw {{path ""}} {
         inp  [list metal3 [expr {$x_inp - 0.2}] $pin_bottom [expr {$x_inp + 0.2}] $pin_top signal] \
         inn  [list metal3 [expr {2 * $centre - $x_inp - 0.2}] $pin_bottom [expr {2 * $centre - $x_inp + 0.2}] $pin_top signal] \
         out  [list metal3 [expr {$x_out_p - 0.2}] $pin_bottom [expr {$x_out_p + 0.2}] $pin_top signal] \
-        vbp  [list metal2 0 [expr {$y_vbp - $half_track}] $width [expr {$y_vbp + $half_track}] signal] \
+        vbn  [list metal2 0 [expr {$y_vbn - $half_track}] $width [expr {$y_vbn + $half_track}] signal] \
+        pg   [list metal2 0 [expr {$y_pg - $half_track}] $width [expr {$y_pg + $half_track}] signal] \
         vcn  [list metal2 0 [expr {$y_vcn - $half_track}] $width [expr {$y_vcn + $half_track}] signal] \
         vcp  [list metal2 0 [expr {$y_vcp - $half_track}] $width [expr {$y_vcp + $half_track}] signal] \
         sa   [list metal3 [expr {$x_sa - 0.2}] $pin_inset [expr {$x_sa + 0.2}] [expr {$pin_inset + 1.0}] signal] \

@@ -28,6 +28,12 @@ proc section::device {file name} {
     error "no $name in ip/$file"
 }
 
+proc section::iota1 {n} {
+    set result {}
+    for {set k 1} {$k <= $n} {incr k} { lappend result $k }
+    return $result
+}
+
 proc section::count {file pattern} {
     variable root
     set fh [open [file join $root ip $file]]
@@ -391,15 +397,21 @@ namespace eval section {
         set switch_h [expr {max($switch_h, [lindex [size [cell_for sky130_fd_pr__nfet_01v8 $params]] 1])}]
     }
 
-    # resistors turned a quarter, so that the row is low; rings tied in met1 along the row
-    set r1 [device ifp_section.sp xr1]
-    set re [device ifp_ota.sp xre]
+    # R_E and R1 as rows of equal short segments in one ring each, joined in series in met1
+    set segment [device ifp_ota.sp xre1]
+    set re_count [count ifp_ota.sp {^xre[0-9]+ }]
+    set r1_count [count ifp_section.sp {^xr1[a-z] }]
+    foreach name [concat [lmap n [iota1 $re_count] {set n xre$n}]] {
+        if {[device ifp_ota.sp $name] ne $segment} { error "$name in ip/ifp_ota.sp is not the segment of xre1" }
+    }
+    foreach n [iota1 $r1_count] {
+        set name xr1[string index abcdefghijklmnopqrstuvwxyz [expr {$n - 1}]]
+        if {[device ifp_section.sp $name] ne $segment} { error "$name in ip/ifp_section.sp is not R_E's segment" }
+    }
     set ring_metal {viagl 100 viagr 100}
-    set r1_params [concat [list l [dict get $r1 l]] $ring_metal]
-    set re_params [concat [list l [dict get $re l]] $ring_metal]
-    set r1_def [cell_for [resistor_device [dict get $r1 w]] $r1_params]
-    set re_def [cell_for [resistor_device [dict get $re w]] $re_params]
-    set res_h [lindex [size $re_def] 0]
+    set re_def [cell_for [resistor_device [dict get $segment w]] [concat [list l [dict get $segment l] nx $re_count] $ring_metal]]
+    set r1_def [cell_for [resistor_device [dict get $segment w]] [concat [list l [dict get $segment l] nx $r1_count] $ring_metal]]
+    set res_h [lindex [size $re_def] 1]
 
     # lead R_z
     set rz [device ifp_section.sp xrz]
@@ -726,7 +738,7 @@ namespace eval section {
     }
 
     # rails and bias lines bridged between the two, and out to the left edge
-    foreach pin {vdd vss vbp vcn vcp} {
+    foreach pin {vdd vss vbn vcn vcp} {
         lassign [ota_pin ota1 $pin] layer x1 y1 x2 y2
         lassign [ota_pin ota2 $pin] - x3 y3 x4 y4
         rect $layer $x2 $y1 $x3 $y2
@@ -738,6 +750,7 @@ namespace eval section {
             vdd {
                 set ym [expr {($y1 + $y2) / 2.0}]
                 rect metal1 [expr {$vss_left + 0.6}] $y1 $x1 $y2
+                rect metal1 $x4 $y3 [expr {$vss_right - 0.6}] $y4
                 stack [expr {$vss_left + 0.8}] $ym m1 m2
                 rect metal2 0 [expr {$ym - 0.3}] [expr {$vss_left + 0.8}] [expr {$ym + 0.3}]
                 label_port vdd m2 0 [expr {$ym - 0.3}] 1.0 [expr {$ym + 0.3}]
@@ -747,6 +760,102 @@ namespace eval section {
                 label_port $pin m2 0 $y1 1.0 $y2
             }
         }
+    }
+
+    # vbn also reaches the R_z line at the right edge
+    lassign [ota_pin ota2 vbn] - - y1 x4 y2
+    set vbn_x [expr {$vss_right + 0.6}]
+    rect metal2 $x4 $y1 [expr {$vbn_x + 0.2}] $y2
+    stack $vbn_x [expr {($y1 + $y2) / 2.0}] m2 m3
+    rect metal3 [expr {$vbn_x - 0.2}] [expr {($y1 + $y2) / 2.0}] [expr {$vbn_x + 0.2}] $vbn_y
+    stack $vbn_x $vbn_y m2 m3
+
+    # The OTAs no longer take vbp, but the port stays for the buffers beside the section.
+    set vbp_y [expr {$y_ota + $ota_h / 2.0}]
+    label_port vbp m2 0 [expr {$vbp_y - 0.2}] 1.0 [expr {$vbp_y + 0.2}]
+
+    # Each OTA's PMOS source reference beside its outer edge, from the edge outward: R_u, the
+    # PMOS diode, the pg riser, the vbn sink and the vbn riser. Gates face outward, bodies inward.
+    set nr [device ifp_ota.sp xnr]
+    set pr [device ifp_ota.sp xpr]
+    set rr [device ifp_ota.sp xrr]
+    set nr_params [list w [dict get $nr w] l [dict get $nr l] nf 1 viagl 100]
+    set pr_params [list w [dict get $pr w] l [dict get $pr l] nf 1 viagl 100]
+    set rr_def [cell_for [resistor_device [dict get $rr w]] [concat [list l [dict get $rr l]] $ring_metal]]
+    lassign [size $rr_def] rr_w rr_h
+    lassign [size [cell_for sky130_fd_pr__pfet_01v8_lvt $pr_params]] pr_w pr_h
+    lassign [size [cell_for sky130_fd_pr__nfet_01v8 $nr_params]] nr_w nr_h
+    foreach name {ota1 ota2} s {-1 1} {
+        lassign [ota_pin $name vdd] - ox1 - ox2 rail_top
+        set edge [expr {$s < 0 ? $ox1 : $ox2}]
+        set orient [expr {$s < 0 ? "h" : "0"}]
+        set rail_y [expr {$y_ota + 1.0}]
+        set vdd_y [expr {$rail_top - 1.0}]
+        # outward distance u to x, for a cell of width w whose inner edge sits at u
+        set at [list apply {{edge s u w} { expr {$s < 0 ? $edge - $u - $w : $edge + $u} }} $edge $s]
+
+        # R_u: top head to the vdd rail, ring to the vss rail
+        set where [place $rr_def ${name}_ru [{*}$at 1.5 $rr_w] [expr {$y_ota + 3.0}]]
+        lassign [lsort -real -index 1 [layer_shapes $rr_def $where xpolycontact]] low high
+        lassign $high hx1 hy1 hx2
+        rect metal1 $hx1 [expr {$hy1 + 0.2}] $hx2 [expr {$vdd_y + 0.1}]
+        set ring [lsort -real -index 0 [layer_shapes $rr_def $where psubdiffcont]]
+        lassign [lindex $ring [expr {$s < 0 ? 0 : "end"}]] cx1 cy1 cx2
+        rect metal1 [expr {$cx1 - 0.03}] [expr {$rail_y - 0.1}] [expr {$cx2 + 0.03}] [expr {$cy1 + 0.3}]
+
+        # PMOS diode above R_u's lower head, source back to that head through met2
+        lassign $low lx1 ly1 lx2 ly2
+        set head_x [expr {($lx1 + $lx2) / 2.0}]
+        set head_y [expr {($ly1 + $ly2) / 2.0}]
+        set u_pr [expr {1.5 + $rr_w + 2.0}]
+        set p [mos sky130_fd_pr__pfet_01v8_lvt ${name}_pr $pr_params [{*}$at $u_pr $pr_w] [expr {$head_y + 2.0}] $orient]
+        lassign [dict get $p source] sx1 sy1 sx2 sy2
+        set source_x [expr {$s < 0 ? $sx2 - 0.2 : $sx1 + 0.2}]
+        stack $head_x $head_y m1 m2
+        rect metal2 $head_x [expr {$head_y - 0.2}] [expr {$source_x + 0.2 * $s}] [expr {$head_y + 0.2}]
+        rect metal2 [expr {$source_x - 0.2}] $head_y [expr {$source_x + 0.2}] $sy2
+        lassign [dict get $p outline] - - - p_top
+        rect metal1 [expr {[dict get $p body] - 0.115}] [expr {$p_top - 0.5}] [expr {[dict get $p body] + 0.115}] [expr {$vdd_y + 0.1}]
+
+        # NMOS sink beside it, source and ring down to the vss rail
+        set u_nr [expr {$u_pr + $pr_w + 3.0}]
+        set n [mos sky130_fd_pr__nfet_01v8 ${name}_nr $nr_params [{*}$at $u_nr $nr_w] [expr {$head_y + 2.0}] $orient]
+        lassign [dict get $n source] nx1 ny1 nx2 ny2
+        set nsource_x [expr {($nx1 + $nx2) / 2.0}]
+        stack $nsource_x [expr {($ny1 + $ny2) / 2.0}] m2 m3
+        rect metal3 [expr {$nsource_x - 0.2}] [expr {$y_ota + 0.5}] [expr {$nsource_x + 0.2}] [expr {($ny1 + $ny2) / 2.0}]
+        stack $nsource_x [expr {$y_ota + 0.5}] m1 m3
+        lassign [dict get $n outline] - n_bottom
+        rect metal1 [expr {[dict get $n body] - 0.115}] [expr {$rail_y - 0.1}] [expr {[dict get $n body] + 0.115}] [expr {$n_bottom + 0.5}]
+
+        # pg riser between the two: both drains, the diode's gate, and the OTA's pg track
+        set pg_x [expr {$edge + $s * ($u_pr + $pr_w + 1.5)}]
+        lassign [ota_pin $name pg] - - gy1 - gy2
+        set pg_y [expr {($gy1 + $gy2) / 2.0}]
+        rect metal2 [expr {$s < 0 ? $ox1 : $ox2}] $gy1 [expr {$pg_x + 0.2 * $s}] $gy2
+        set taps [list $pg_y]
+        foreach m [list $p $n] {
+            lassign [dict get $m drain] dx1 dy1 dx2 dy2
+            rect metal2 [expr {min($dx1, $pg_x - 0.2)}] $dy1 [expr {max($dx2, $pg_x + 0.2)}] $dy2
+            lappend taps [expr {($dy1 + $dy2) / 2.0}]
+        }
+        lassign [dict get $p gate] gate_x gy1 gy2
+        set gate_y [expr {($gy1 + $gy2) / 2.0}]
+        stack $gate_x $gate_y m1 m2
+        rect metal2 $gate_x [expr {$gate_y - 0.2}] $pg_x [expr {$gate_y + 0.2}]
+        lappend taps $gate_y
+        rect metal3 [expr {$pg_x - 0.2}] [tcl::mathfunc::min {*}$taps] [expr {$pg_x + 0.2}] [tcl::mathfunc::max {*}$taps]
+        foreach y $taps { stack $pg_x $y m2 m3 }
+
+        # vbn riser outside the sink, from its gate to the OTA's vbn track
+        lassign [dict get $n gate] gate_x gy1 gy2
+        set gate_y [expr {($gy1 + $gy2) / 2.0}]
+        lassign [ota_pin $name vbn] - - vy1 - vy2
+        set vbn_track [expr {($vy1 + $vy2) / 2.0}]
+        stack $gate_x $gate_y m1 m3
+        rect metal3 [expr {$gate_x - 0.2}] $gate_y [expr {$gate_x + 0.2}] $vbn_track
+        stack $gate_x $vbn_track m2 m3
+        if {$s > 0} { rect metal2 $ox2 $vy1 [expr {$gate_x + 0.2}] $vy2 }
     }
 
     # inputs and outputs: vcm in met3 just above the OTAs, x and y through met2 to their buses
@@ -776,17 +885,33 @@ namespace eval section {
         lassign [ota_pin $name sa] - sa1 - sa2
         lassign [ota_pin $name sb] - sb1 - sb2
         set middle [expr {($sa1 + $sa2 + $sb1 + $sb2) / 4.0}]
-        set length [lindex [size $re_def] 1]
-        dict set resistors re_$name [list $re_def [place $re_def re_$name [expr {$middle - $length / 2.0}] $y_res 90]]
+        set length [lindex [size $re_def] 0]
+        dict set resistors re_$name [list $re_def [place $re_def re_$name [expr {$middle - $length / 2.0}] $y_res]]
     }
-    set length [lindex [size $r1_def] 1]
-    dict set resistors r1 [list $r1_def [place $r1_def r1 [expr {$middle_x - $length / 2.0}] $y_res 90]]
+    set length [lindex [size $r1_def] 0]
+    dict set resistors r1 [list $r1_def [place $r1_def r1 [expr {$middle_x - $length / 2.0}] $y_res]]
 
+    # Segment k joins k+1 at the top when k is even and at the bottom when odd, so the chain's
+    # ends are the first segment's bottom head and the last segment's free head.
     dict for {name placed} $resistors {
         lassign $placed def where
-        dict set resistor_ends $name [layer_shapes $def $where xpolycontact]
-        lassign [lindex [lsort -real -index 1 [layer_shapes $def $where psubdiffcont]] 0] cx1 - cx2 cy2
-        rect metal1 [expr {$cx1 - 0.06}] $vss_y [expr {$cx2 + 0.06}] [expr {$cy2 + 0.03}]
+        set heads [layer_shapes $def $where xpolycontact]
+        set segments {}
+        for {set k 0} {$k < [llength $heads]} {incr k 2} {
+            lappend segments [lsort -real -index 1 [lrange $heads $k [expr {$k + 1}]]]
+        }
+        set last [expr {[llength $segments] - 1}]
+        for {set k 0} {$k < $last} {incr k} {
+            set end [expr {$k % 2 == 0 ? 1 : 0}]
+            lassign [lindex $segments $k $end] hx1 hy1 hx2 hy2
+            lassign [lindex $segments [expr {$k + 1}] $end] jx1
+            rect metal1 [expr {($hx1 + $hx2) / 2.0}] [expr {$hy1 + 0.15}] [expr {$jx1 + 0.5}] [expr {$hy2 - 0.15}]
+        }
+        dict set resistor_ends $name [list [lindex $segments 0 0] [lindex $segments $last [expr {$last % 2 == 0 ? 1 : 0}]]]
+
+        # the ring to vss from its left side, which viagl covers in met1
+        lassign [lindex [layer_shapes $def $where psubdiffcont] 0] cx1 cy1 cx2
+        rect metal1 [expr {$cx1 - 0.03}] $vss_y [expr {$cx2 + 0.03}] [expr {$cy1 + 0.3}]
     }
 
     # R_E ends to sa and sb just under the OTA, wide and with many cuts, since they add to R_E
