@@ -11,7 +11,8 @@ iref vdd iref 10u
 xbias vdd 0 iref vref vcm1 vcm2 vbn vbp vcn vcp ifp_bias
 
 * The devices of xrz, xrzp1 and xrzp2 in ip/ifp_section.sp and of R_E (xre1 to xre3) in
-* ip/ifp_ota.sp, each driven by 10 mV from a source that reads its current. The triode sits at vds = 0 in the filter.
+* ip/ifp_ota.sp, each driven by 10 mV from a source that reads its current. The triode sits at
+* vds = 0 in the filter.
 vz zin 0 0
 xrzp1 zin zmid 0 sky130_fd_pr__res_high_po w=5.73 l=0.6
 xrzp2 zin zmid 0 sky130_fd_pr__res_high_po w=5.73 l=0.6
