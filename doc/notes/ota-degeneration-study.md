@@ -32,4 +32,4 @@ Noise at tt was 239.7 uV on the schematic, 86.2 uV of it flicker, against 284.9 
 - ota_stab's overshoot reaches 3.7 % at ss_cold.
 
 ## Status
-Not taken yet. Drift within 4 % and the noise target are both in reach with it, but it adds 14 resistors an OTA and a changed bias block, which the OTA and section layout scripts must draw before the extracted section can show it. Combined with the scaling of 1.25 now in the cell, we estimate the power at about 8.0 mW, since degeneration lowered it by about 0.6 mW at 10 pF; that combination was not simulated.
+The PMOS sources' degeneration and the segmented R_E and R1 were taken and drawn (ota-source-degeneration.md), with the reference inside each OTA instead of a degenerated vbp line, because the buffers share vbp. The shunts and copies stay undegenerated for lack of headroom.
