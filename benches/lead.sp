@@ -16,7 +16,7 @@ xbias vdd 0 iref vref vcm1 vcm2 vbn vbp vcn vcp ifp_bias
 vz zin 0 0
 xrzp1 zin zmid 0 sky130_fd_pr__res_high_po w=5.73 l=0.6
 xrzp2 zin zmid 0 sky130_fd_pr__res_high_po w=5.73 l=0.6
-xrz zmid vbn 0 0 sky130_fd_pr__nfet_01v8 w=330 l=0.5 nf=30 ad=95.7 as=95.7 pd=360 ps=360
+xrz zmid vbn 0 0 sky130_fd_pr__nfet_01v8 w=297 l=0.5 nf=27 ad=86.1 as=86.1 pd=324 ps=324
 vre rein 0 0
 xre1 rein re1 0 sky130_fd_pr__res_high_po w=2.85 l=0.61
 xre2 re1 re2 0 sky130_fd_pr__res_high_po w=2.85 l=0.61

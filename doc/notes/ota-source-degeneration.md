@@ -7,11 +7,11 @@ Their gate line pg comes from a reference inside each OTA: one vbn unit (nfet_01
 
 R_E is three series segments of w=2.85 l=0.61 and R1 twelve of the same, drawn as one ring of stripes each and joined in met1. The contact heads carry no temperature coefficient in the kit's model, so the short segments lower R_E's coefficient, and R1 follows it exactly, so Q tracks. The shunts and copies are not degenerated.
 
-| Resistor | Before | Now |
+| Resistor (R_z from the lead bench) | Before | Now |
 |---|---|---|
 | R_E at -20 / 27 / 85 C, tt | 628.7 / 639.8 / 657.4 Ohm | 631.9 / 638.1 / 647.9 Ohm |
 | R1 at 27 C | 2.53 kOhm | 2.55 kOhm |
-| R_z at tt | 94 Ohm (41 Ohm nfet, 30 fingers) | about 99 Ohm (46 Ohm nfet, 27 fingers) |
+| R_z at tt, and its lead at 20 MHz | 91.9 Ohm (nfet in 30 fingers), 8.19 deg | 96.2 Ohm (nfet in 27 fingers), 8.57 deg |
 
 R_z's nfet half was shortened to 27 fingers of 11 um to make up for the lag that the lower source current adds (below). With 24 fingers the gain after trim fell by 1.4 dB at ff_hot on the schematic, but the rejection at 10 MHz fell to 29.8 dB at ss_hot_lowrc.
 
