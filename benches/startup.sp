@@ -89,7 +89,7 @@ meas tran x2 avg v(xdut.x2) from=$&tfrom to=$&tread
 meas tran y2 avg v(xdut.y2) from=$&tfrom to=$&tread
 meas tran vcm2 avg v(xdut.vcm2) from=$&tfrom to=$&tread
 meas tran iend avg vdd#branch from=$&tfrom to=$&tread
-let missing = (tlast lt 0) + (vhold lt 0) + (vend lt 0) + (x1 lt 0) + (y1 lt 0) + (vcm1 lt 0)
+let missing = (vhold lt 0) + (vend lt 0) + (x1 lt 0) + (y1 lt 0) + (vcm1 lt 0)
 let missing = missing + (x2 lt 0) + (y2 lt 0) + (vcm2 lt 0) + (iend gt 0)
 print missing
 set missing = "$&missing"
@@ -97,7 +97,7 @@ set missing = "$&missing"
 * figures, printed only when every measure ran
 if missing = 0
   * settling is seen only up to the read time, so an output still outside 30 mV there is unsettled
-  if abs(vhold - 0.9) < 0.03
+  if (tlast ge 0) and (abs(vhold - 0.9) < 0.03)
     let settle_us = 1e6*(tlast - tramp)
     if settle_us < 0
       let settle_us = 0
