@@ -43,7 +43,7 @@ save vout xdut.x1 xdut.y1 xdut.vcm1 xdut.x2 xdut.y2 xdut.vcm2 vdd#branch
 * reference state: the operating point and its response, where every other bench starts
 op
 let iop = -vdd#branch
-set iop_a = "$&iop"
+set idle_current = "$&iop"
 ac lin 51 10e6 35e6
 meas ac gac_db max vdb(vout)
 meas ac ftone max_at vdb(vout)
@@ -117,7 +117,7 @@ if missing = 0
   let vout_err_mv = 1000*(vend - 0.9)
   print vout_err_mv
   let idd_ma = -1000*iend
-  let idd_err_pct = 100*(-iend/$iop_a - 1)
+  let idd_err_pct = 100*(-iend/$idle_current - 1)
   print idd_err_pct idd_ma
 else
   echo "startup: some measures found nothing"
