@@ -14,3 +14,5 @@ The gates of both copy cascodes (xoa, xob) went to the OTA's own inputs (inp, in
 
 ## Status
 Rejected for now. The HD2 mechanism is confirmed (about 10 dB at ss_hot_lowrc), but the cascode gate on the signal opens a DC loop through the gyrator, and the filter found a wrong state. It needs a start-up analysis before it can come back. The thd row is met with the kept design, with 0.3 dB of margin at ss_hot.
+
+A start-up device beside each driven cascode later made the filter start at every corner, and the startup bench now sees a latched section. That attempt, and the lag that kept it out, are in doc/notes/ota-driven-cascode-startup.md.
