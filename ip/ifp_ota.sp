@@ -22,8 +22,15 @@ xfa  da  inp sa  sa  sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=16 ad=57.5 as=57
 xsa  sa  da  vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=4 ad=14.5 as=14.5 pd=55 ps=55
 * output copy at 1:0.5, the two sides add to gm = 1/R_E
 xma  oa  da  vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=2 ad=7.25 as=7.25 pd=27.5 ps=27.5
-* lvt cascode at the follower's density puts v(oa) near v(sa), so the copy sees the shunt's vds
-xoa  out vcn oa  vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=4 ad=14.5 as=14.5 pd=55 ps=55
+* Copy cascode driven from the input, body at its source in an isolated p-well like the follower,
+* so v(oa) follows v(sa) and the copy's vds moves with the shunt's. This takes 6 to 13 dB off HD2.
+* w=150 l=0.35 trades HD2 against the lag it adds, which R_z in the section pays for.
+xoa  out inp oa  oa  sky130_fd_pr__nfet_01v8_lvt w=150 l=0.35 nf=12 ad=43.5 as=43.5 pd=160 ps=160
+* Start-up: with inp low the cascode is off, the copy cannot sink and the gyrator latches with x
+* low and y high. da then rises towards vdd and this device sinks from out. Its source is on vss
+* because with it on oa the operating point did not converge at ss_cold. In normal operation it
+* carries about 1 uA beside the cascode's 150 uA.
+xsta out da  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * degeneration R_E, 0.64 kOhm in three short segments drawn by the section
 * The contact heads carry no temperature coefficient in the kit's model, so short segments lower
@@ -38,7 +45,8 @@ xrsb qb  vdd vdd sky130_fd_pr__res_high_po w=1.41 l=3.66
 xfb  db  inn sb  sb  sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=16 ad=57.5 as=57.5 pd=213 ps=213
 xsb  sb  db  vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=4 ad=14.5 as=14.5 pd=55 ps=55
 xmb  ob  db  vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=2 ad=7.25 as=7.25 pd=27.5 ps=27.5
-xob  pm  vcn ob  vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=4 ad=14.5 as=14.5 pd=55 ps=55
+xob  pm  inn ob  ob  sky130_fd_pr__nfet_01v8_lvt w=150 l=0.35 nf=12 ad=43.5 as=43.5 pd=160 ps=160
+xstb pm  db  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output mirror, cascoded
 * l=0.35 keeps the mirror pole near 2 GHz, because half the signal passes it

@@ -12,7 +12,8 @@ namespace eval ifp_ota {
         xfa  {da  inp sa  sa}    xfb  {db  inn sb  sb}
         xsa  {sa  da  vss vss}   xsb  {sb  db  vss vss}
         xma  {oa  da  vss vss}   xmb  {ob  db  vss vss}
-        xoa  {out vcn oa  vss}   xob  {pm  vcn ob  vss}
+        xoa  {out inp oa  oa}    xob  {pm  inn ob  ob}
+        xsta {out da  vss vss}   xstb {pm  db  vss vss}
         xpc2 {out vcp pd2 vdd}   xpc1 {pm  vcp pd1 vdd}
         xpm2 {pd2 pm  vdd vdd}   xpm1 {pd1 pm  vdd vdd}
     }
@@ -20,20 +21,21 @@ namespace eval ifp_ota {
     # Side a from the cell's left edge inward, side b its mirror image
     variable rows {
         p {xpa xpc2 xpm2}
-        f {xfa}
-        n {xsa xma xoa}
+        f {xfa xoa}
+        n {xsa xma xsta}
     }
     variable mirror {
-        xpa xpb xpc2 xpc1 xpm2 xpm1 xfa xfb xsa xsb xma xmb xoa xob
+        xpa xpb xpc2 xpc1 xpm2 xpm1 xfa xfb xsa xsb xma xmb xoa xob xsta xstb
     }
 
-    # Shunt and copy share one gate line, so do the two halves of the PMOS mirror
-    variable shared_gates {{xsa xma} {xsb xmb} {xpm2 xpm1}}
+    # Shunt and copy share one gate line, so do follower and copy cascode, and the two halves of
+    # the PMOS mirror
+    variable shared_gates {{xsa xma} {xsb xmb} {xfa xoa} {xfb xob} {xpm2 xpm1}}
 
     # Strap depth from the gate-contact edge of the diffusion, per row and net
     variable strap_depth {
         p {da 0 out 0 pd2 1 db 0 pm 0 pd1 1 qa 1 qb 1}
-        f {da 0 sa 1 db 0 sb 1}
+        f {da 0 sa 1 out 0 oa 1 db 0 sb 1 pm 0 ob 1}
         n {sa 0 out 0 oa 1 sb 0 pm 0 ob 1}
     }
 
@@ -433,6 +435,7 @@ proc ifp_ota::draw {{path ""}} {
     variable mirror
     variable shared_gates
     variable strap_depth
+    variable strap
     variable depths
     variable rail
     variable track
@@ -477,7 +480,8 @@ proc ifp_ota::draw {{path ""}} {
     set half_p [row_width $devices [dict get $rows p]]
     set half_n [row_width $devices [dict get $rows n]]
     set hole_w [width_of [dict get $devices xfa]]
-    set half_f [expr {$stripe / 2.0 + $hole_w + $ring_band}]
+    set hole_c [width_of [dict get $devices xoa]]
+    set half_f [expr {$stripe * 1.5 + $hole_c + $hole_w + $ring_band}]
 
     # deep n-well keeps half its spacing rule from the side edges, so that copies can abut
     set half [expr {max($half_p + $side_margin, $half_n + $side_margin, $half_f + $dnwell_edge - 0.4)}]
@@ -498,14 +502,23 @@ proc ifp_ota::draw {{path ""}} {
     set hole_y0 [expr {$f_bottom + $ring_band}]
     set follower [dict get $devices xfa]
     set ring_y [dict get $follower ring_y]
+    if {[dict get $devices xoa ring_y] != $ring_y || [dict get $devices xoa finger] != [dict get $follower finger]} {
+        error "ifp_ota: xoa and xfa share the frame's row, so their fingers must be alike"
+    }
     set y_f [expr {$hole_y0 + $ring_y + $well_margin}]
     set edge_n [expr {$y_f - $ring_y + 0.475}]
     set pad_f [expr {$edge_n + [dict get $follower finger] + [dict get $follower gate_contact]}]
-    dict set devices xfa [place $follower [expr {$centre - $stripe / 2.0 - $hole_w / 2.0}] $pad_f]
-    dict set devices xfb [place [dict get $devices xfb] [expr {$centre + $stripe / 2.0 + $hole_w / 2.0}] $pad_f]
+    # holes from the centre outward: copy cascode, then follower, an n-well stripe before each
+    set x_c [expr {$stripe / 2.0 + $hole_c / 2.0}]
+    set x_f [expr {$stripe * 1.5 + $hole_c + $hole_w / 2.0}]
+    dict set devices xoa [place [dict get $devices xoa] [expr {$centre - $x_c}] $pad_f]
+    dict set devices xob [place [dict get $devices xob] [expr {$centre + $x_c}] $pad_f]
+    dict set devices xfa [place $follower [expr {$centre - $x_f}] $pad_f]
+    dict set devices xfb [place [dict get $devices xfb] [expr {$centre + $x_f}] $pad_f]
+    set stripes [list [expr {$centre - $stripe - $hole_c}] $centre [expr {$centre + $stripe + $hole_c}]]
     set hole_y1 [expr {$hole_y0 + 2 * ($ring_y + $well_margin)}]
-    set hole_x0 [expr {$centre - $stripe / 2.0 - $hole_w}]
-    set hole_x1 [expr {$centre + $stripe / 2.0 + $hole_w}]
+    set hole_x0 [expr {$centre - $half_f + $ring_band}]
+    set hole_x1 [expr {$centre + $half_f - $ring_band}]
     set f_top [expr {$hole_y1 + $ring_band}]
 
     set longest 0.0
@@ -542,17 +555,19 @@ proc ifp_ota::draw {{path ""}} {
     paint_rect nwell $f_x0 $hole_y1 $f_x1 $f_top
     paint_rect nwell $f_x0 $hole_y0 $hole_x0 $hole_y1
     paint_rect nwell $hole_x1 $hole_y0 $f_x1 $hole_y1
-    paint_rect nwell [expr {$centre - $stripe / 2.0}] $hole_y0 [expr {$centre + $stripe / 2.0}] $hole_y1
+    foreach x $stripes {
+        paint_rect nwell [expr {$x - $stripe / 2.0}] $hole_y0 [expr {$x + $stripe / 2.0}] $hole_y1
+    }
 
-    # n-well ties around both holes and down the stripe between them
+    # n-well ties around the holes and down the stripes between them
     set tap_x0 [expr {$hole_x0 - $ring_band / 2.0}]
     set tap_x1 [expr {$hole_x1 + $ring_band / 2.0}]
     set tap_y0 [expr {$hole_y0 - $ring_band / 2.0}]
     set tap_y1 [expr {$hole_y1 + $ring_band / 2.0}]
     set lines [list \
         [list $tap_x0 $tap_y0 $tap_x1 $tap_y0 h] [list $tap_x0 $tap_y1 $tap_x1 $tap_y1 h] \
-        [list $tap_x0 $tap_y0 $tap_x0 $tap_y1 v] [list $tap_x1 $tap_y0 $tap_x1 $tap_y1 v] \
-        [list $centre $tap_y0 $centre $tap_y1 v]]
+        [list $tap_x0 $tap_y0 $tap_x0 $tap_y1 v] [list $tap_x1 $tap_y0 $tap_x1 $tap_y1 v]]
+    foreach x $stripes {lappend lines [list $x $tap_y0 $x $tap_y1 v]}
     foreach line $lines {
         lassign $line x0 y0 x1 y1 direction
         if {$direction eq "h"} {
@@ -653,8 +668,21 @@ proc ifp_ota::draw {{path ""}} {
     foreach pair $shared_gates {
         dict set bars [lindex $pair 0] [bar_paint [lmap n $pair {dict get $devices $n}]]
     }
-    foreach name {xpa xpb xpc1 xpc2 xfa xfb xoa xob} {
+    foreach name {xpa xpb xpc1 xpc2 xsta xstb} {
         dict set bars $name [bar_paint [list [dict get $devices $name]]]
+    }
+
+    # The start-up device's gate joins the copy's in m2. A shared line would leave the copy's ring
+    # with no metal down to vss on either side.
+    set y_jumper [expr {$pad_n - 0.1}]
+    foreach {copy startup} {xsa xsta xsb xstb} {
+        lassign [dict get $bars $copy] x0 x1
+        set x_copy [expr {[dict get $devices $startup x] < $centre ? $x1 - 0.2 : $x0 + 0.2}]
+        set x_startup [dict get $devices $startup x]
+        paint_rect metal2 [expr {min($x_copy, $x_startup) - 0.19}] [expr {$y_jumper - 0.19}] \
+            [expr {max($x_copy, $x_startup) + 0.19}] [expr {$y_jumper + 0.19}]
+        via1 $x_copy $y_jumper
+        via1 $x_startup $y_jumper
     }
 
     # bias tracks, full width so that neighbours abut
@@ -662,7 +690,7 @@ proc ifp_ota::draw {{path ""}} {
     foreach {net y} [list vcn $y_vcn vcp $y_vcp pg $y_pg vbn $y_vbn] {
         paint_rect metal2 0 [expr {$y - $half_track}] $width [expr {$y + $half_track}]
     }
-    foreach {name y} [list xoa $y_vcn xob $y_vcn xpa $y_pg xpb $y_pg xpc1 $y_vcp xpc2 $y_vcp] {
+    foreach {name y} [list xpa $y_pg xpb $y_pg xpc1 $y_vcp xpc2 $y_vcp] {
         lassign [dict get $bars $name] x0 x1
         set device [dict get $devices $name]
         set from [expr {[dict get $device pad_y] + [dict get $device contact] * 0.1}]
@@ -682,14 +710,20 @@ proc ifp_ota::draw {{path ""}} {
     lassign [dict get $straps n out] out_n y_out_n
     lassign [dict get $straps p out] out_p y_out_p
     lassign [dict get $straps p qa] qa_p y_qa_p
+    lassign [dict get $straps f out] out_f y_out_f
+    lassign [dict get $straps n oa] oa_n y_oa_n
+    lassign [dict get $straps f oa] oa_f y_oa_f
 
-    # Side a's tracks: da and sa one pitch apart from the inner end of the follower's da
-    # strap, out and inp one pitch apart from the outer end of the N row's out strap.  out
-    # jogs on the first channel above the follower frame to the outer end of the P row's.
-    set x_da [lindex [landing $da_f] 0]
-    set x_sa [grid [expr {$x_da + $trunk_pitch}]]
+    # Side a's tracks: sa on the outer end of the shunt's sa strap and da one pitch outside it.
+    # out rises from the start-up device's drain, where the cascode's out strap is carried over
+    # to meet it, and jogs on the first channel above the frame to the outer end of the P row's
+    # out strap. inp stands two pitches inside out, oa on the copy's drain.
+    set x_sa [lindex [landing $sa_n] 0]
+    set x_da [grid [expr {$x_sa - $trunk_pitch}]]
     set x_out [lindex [landing $out_n] 1]
-    set x_inp [grid [expr {$x_out - $trunk_pitch}]]
+    set x_inp [grid [expr {$x_out - 2 * $trunk_pitch}]]
+    set x_oa [grid [expr {([lindex [landing $oa_n] 0] + [lindex [landing $oa_n] 1]) / 2.0}]]
+    set out_f [list [lindex $out_f 0] [expr {max([lindex $out_f 1], $x_out + 0.19)}]]
     set x_out_p [lindex [landing $out_p] 1]
     set y_jog [lindex $above_f 0]
 
@@ -705,11 +739,13 @@ proc ifp_ota::draw {{path ""}} {
         sa [list [list $x_sa $pin_inset [expr {$y_sa_f + 0.2}] \
                 [list [list $y_sa_n [landing $sa_n] via] [list $y_sa_f [landing $sa_f] via]]]] \
         out [list [list $x_out [expr {$y_out_n - 0.2}] [expr {$y_jog + 0.2}] \
-                 [list [list $y_out_n [landing $out_n] via]]] \
+                 [list [list $y_out_n [landing $out_n] via] [list $y_out_f [landing $out_f] via]]] \
                   [list $x_out_p [expr {$y_jog - 0.2}] [expr {$height - $pin_inset}] \
                  [list [list $y_out_p [landing $out_p] via]]]] \
         inp [list [list $x_inp [expr {$y_stack_f - 0.2}] [expr {$height - $pin_inset}] \
                  [list [list $y_stack_f [landing [dict get $bars xfa]] stack]]]] \
+        oa [list [list $x_oa [expr {$y_oa_n - 0.2}] [expr {$y_oa_f + 0.2}] \
+                [list [list $y_oa_n [landing $oa_n] via] [list $y_oa_f [landing $oa_f] via]]]] \
         qa [list [list $x_qa [expr {$y_qa_p - 0.2}] [expr {$y_rs + 0.2}] \
                 [list [list $y_qa_p [landing $qa_p] via] [list $y_rs [list $x_qa $x_qa] stack]]]]]
     check_trunks [concat {*}[dict values $trunks]]
@@ -732,6 +768,8 @@ proc ifp_ota::draw {{path ""}} {
                 }
             }
         }
+        paint_rect metal2 [expr {$off + $m * [lindex $out_f 0]}] [expr {$y_out_f - $strap / 2.0}] \
+            [expr {$off + $m * [lindex $out_f 1]}] [expr {$y_out_f + $strap / 2.0}]
         set xa [grid [expr {$off + $m * $x_out}]]
         set xb [grid [expr {$off + $m * $x_out_p}]]
         paint_rect metal2 [expr {min($xa, $xb) - 0.19}] [expr {$y_jog - 0.19}] \
