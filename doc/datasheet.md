@@ -96,7 +96,7 @@ The output noise density at tt, from .noise on transistors. It peaks near 87 nV/
 
 ## Production trim
 
-The trim moves the capacitance of all four banks together, so 1/f0 is linear in the code: at the nominal code one code moves f0 by 1.24 %, and at the low end of the code range by up to 1.8 %. The procedure is trim/ifpass_trim.tcl. It takes a measurement callback that returns the gain in dB at a list of frequencies for one code, so the same code runs against a tester or against ngspice (benches/trim_backend.tcl, which the trim bench uses at every corner).
+The trim moves the capacitance of all four banks together, so 1/f0 is linear in the code: near the nominal code one code moves f0 by about 1.05 %, and no code moves it by more than 1.48 % (the carry from code 15 to 16, capbank bench on the extracted section at 27 C). The procedure is trim/ifpass_trim.tcl. It takes a measurement callback that returns the gain in dB at a list of frequencies for one code, so the same code runs against a tester or against ngspice (benches/trim_backend.tcl, which the trim bench uses at every corner).
 
 For each part it does the following:
 1. At code 26 it sweeps 12 to 32 MHz in 1 MHz steps, then reads nine points 0.25 MHz apart around the highest one and fits a least-squares parabola in dB against ln f to the points within 2 dB of the top.
@@ -108,11 +108,11 @@ At most eight sweeps are made, the verification and its repeat included. A peak 
 
 ### Repeatability and guard band
 
-The procedure is built for a gain repeatability of 0.1 dB a reading (one standard deviation, `repeatability_db`). It follows from the budget at the coarse end of the bank, where one code moves f0 by 1.6 %: half the step (0.80 %), the estimate (0.03 %), the offset between the fitted peak and the -3 dB centre that the rows judge (0.07 %) and the guard band (0.10 %, three standard deviations of the verified f0) add up to 1 %. A verified f0 is accepted within 1 % less its guard band and the centre offset. Within that band either side of the limit, the code is measured again with 25 readings a frequency, which shrinks the guard band five times, before it is accepted or refused. A frequency read more than once is averaged, and the mean weighs as many readings as it holds.
+The procedure is built for a gain repeatability of 0.1 dB a reading (one standard deviation, `repeatability_db`). It follows from the budget at the bank's largest step, 1.48 %. Half the step (0.74 %), the estimate (0.03 %) and the offset between the fitted peak and the -3 dB centre that the rows judge (0.07 %) leave 0.16 % of the 1 % for the guard band, which is three standard deviations of the verified f0. A verified f0 is accepted within 1 % less its guard band and the centre offset. On the first verification, with one reading a frequency, the guard band the procedure applies is 0.27 to 0.29 % in the trim bench's logs at tt. Within that band either side of the limit, the code is measured again with 25 readings a frequency, which shrinks the guard band five times (to about 0.056 %), before it is accepted or refused. So a part whose best code lies half the largest step off (0.74 %) is returned after its repeat, with 0.90 % of the budget used. A frequency read more than once is averaged, and the mean weighs as many readings as it holds.
 
 Against ngspice in the run above, the trim bench swept five or six codes a part at every corner with 13 to 15 ngspice runs. One of the ten mismatch samples at tt (sample 6) fell in the ambiguous band and was accepted after its repeat of 25 readings, estimated at +0.68 % and measured at +0.63 % by the -3 dB centre.
 
-Note that at ss_cold the step at the lowest codes is 1.8 %, not 1.6 %. There a part whose best code lands more than about 0.88 % from 20.0 MHz is refused rather than returned (doc/notes/trim-slow-end-step.md).
+A best code 0.9 % off would need a step of 1.8 % or more, as the earlier bank had at ss_cold. The procedure refuses such a part by its own budget (0.90 % + 0.07 % + 0.056 % is over 1 %), and its test, verify-coarse-0.9, is a listed miss in tests/misses (doc/notes/capbank-low-end-step.md).
 
 The procedure's own tests (tests/trim/noise.test, seeded synthetic parts; `make test-trim`) printed the following in the run above, and no returned code was more than 1 % off in truth in any of them:
 
@@ -209,7 +209,6 @@ The section (two OTAs, R1, R_z and both banks) is drawn in Magic from the kit's 
 - The input-referred noise is 249.4 µV at tt, within 250 µV by 0.6 µV, and 104.6 µV of it is flicker. The OTAs' noise factor, 9 to 14, is set by the mirror copies and shunts that the headroom rule sizes (doc/notes/ota-noise.md).
 - Before trim, the gain at the filter's own f0 reaches +5.53 dB at ff_hot and +2.92 dB at ss_hot_lowrc, and -4.04 dB at ss_cold, where the untrimmed f0 is near 25 MHz and the OTAs' lag at that frequency is no longer cancelled by R_z (doc/notes/filter-excess-phase.md). After trim the gain is within -1.9 to -0.2 dB at every corner. The same miss stands at the crossed corner ff with low R and C at 85 C and 1.62 V (runs/crossings.md).
 - The stretch rows are missed: THD at 200 mVpp is -32.4 dBc at worst against -46 dBc, and the rejection at 10.0 MHz is 29.9 dB at ss_hot_lowrc against 30 dB.
-- At the slow end of the bank a part whose best code lands more than about 0.88 % from 20.0 MHz is refused by the trim (see Production trim).
 - The buffers and the bias block are simulated from their schematics; only the section is drawn.
 - The model's distortion terms are fitted at one code per corner and carry no sign; its THD is about 2 dB pessimistic at 100 mVpp.
 
