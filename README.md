@@ -14,7 +14,7 @@ Each OTA is a linear transconductor. Its inputs are flipped voltage followers wh
  iref, vref ── bias ── vcm1, vcm2, vbn, vbp, vcn, vcp ── sections and buffers
 ```
 
-The OTAs lag 3 to 5 deg at 20 MHz, which would lift a section's gain by about 1.4 dB a degree. The bank at y returns to vss through R_z, whose zero cancels the lag. Half of R_z is a triode nfet gated by vbn, so it follows 1/gm of the OTAs' shunts over process and temperature, and half is res_high_po, which follows R_E, because after trim the lead is atan(R_z/R_E).
+The OTAs lag 4 to 6 deg at 20 MHz, which would lift a section's gain by about 1.4 dB a degree. The bank at y returns to vss through R_z, whose zero cancels the lag. Half of R_z is a triode nfet gated by vbn, so it follows 1/gm of the OTAs' shunts over process and temperature, and half is res_high_po, which follows R_E, because after trim the lead is atan(R_z/R_E).
 
 ## Pins
 
@@ -29,32 +29,36 @@ The OTAs lag 3 to 5 deg at 20 MHz, which would lift a section's gain by about 1.
 
 ## Results
 
-The section (two OTAs, R1, R_z and both banks) is drawn in Magic and every row of the whole filter simulates its extracted netlist (capacitance only). The buffers and the bias block are simulated from their schematics, which is why signoff's table says "on the schematic" beside each row. The figures below were printed by `signoff run signoff/ifpass.toml` in `make test` at commit 2d3b59a, at tt (1.8 V, 27 C) without mismatch and as the worst over the five locked corners. That run met 20 of the 21 rows and caught 3 of 3 faults, but its ota_op bench judged only the last point of its sweep. The corrected bench misses ota_headroom at the slow corners, and its figures come from `signoff sim signoff/ifpass.toml ota_op` on the same circuit. Its verdict was SIGNOFF FAIL only because signoff/pending still listed the noise row, which the run met, and the row was removed in the next commit. Only the rows marked in the table have ten mismatch samples at tt (f0_trim_mc, bandwidth_mc, gain_mc, thd_mc, out_level_mc).
+The section (two OTAs, R1, R_z and both banks) is drawn in Magic and every row of the whole filter simulates its extracted netlist (capacitance only). The buffers and the bias block are simulated from their schematics, which is why signoff's table says "on the schematic" beside each row. The figures below were printed by `signoff run signoff/ifpass.toml` in `.ci/run` on a fresh clone of commit 62ac46b, at tt (1.8 V, 27 C) without mismatch and as the worst over the five locked corners. That run met 23 of the 25 rows and ended SIGNOFF OPEN, because the two rows it missed (function and ota_headroom) stand in signoff/pending. Only the rows marked in the table have ten mismatch samples at tt (f0_trim_mc, bandwidth_mc, gain_mc, thd_mc, out_level_mc).
 
 | Figure | Limit | tt | Worst of five corners | Bench |
 |---|---|---|---|---|
-| f0 at code 26, before trim | within 3 % at tt | +0.02 % | | tran |
-| gain at f0, before trim | -4 to +1 dB | -1.48 dB | +5.53 dB at ff_hot, -4.04 dB at ss_cold (missed, pending) | tran |
-| f0 after a 27 C trim | within 1 % | +0.02 % | +0.68 % (ss_cold, ss_hot), -0.61 % (mismatch) | trim |
-| trim code | 4 to 59 | 26 | 10 (ss) to 50 (ss_hot_lowrc) | trim |
-| f0 drift after trim, -20 C and 85 C | within 5 % | +3.25 %, -4.39 % | -4.75 % (ss_hot_lowrc) | trim |
-| -3 dB bandwidth after trim | 2 to 4 MHz | 3.08 MHz | 2.75 MHz (ff_hot) | trim |
-| gain at f0 after trim | -4 to +1 dB | -1.53 dB | -1.91 (ss_hot_lowrc) to -0.20 dB (ff_hot) | trim |
-| THD, 100 mVpp at f0 | at most -40 dBc | -44.2 dBc | -40.6 dBc (ss_hot) | thd |
-| input-referred noise, 1 to 40 MHz | at most 250 uV | 249.4 uV, 104.6 uV of it flicker | | noise |
-| power | at most 9 mW | 8.76 mW | | tran |
-| output level error | within 30 mV | -0.7 mV | +8.2 mV (mismatch) | tran |
-| OTA step overshoot | at most 15 % | 0 % | 0.03 % | ota_stab |
+| f0 at code 26, before trim | within 3 % at tt | +0.59 % | | tran |
+| gain at f0, before trim | -4 to +1 dB | -0.40 dB | +10.68 dB at ff_hot, -3.35 dB at ss_cold (missed, pending) | tran |
+| f0 after a 27 C trim | within 1 % | -0.40 % | -0.51 % (mismatch) | trim |
+| trim code | 4 to 59 | 27 | 7 (ss) to 57 (ss_hot_lowrc) | trim |
+| f0 drift after trim, -20 C and 85 C | within 5 % | +1.91 %, -2.57 % | -3.20 % (ss_cold, ss_hot) | trim |
+| -3 dB bandwidth after trim | 2 to 4 MHz | 2.92 MHz | 2.60 MHz (ff_hot) | trim |
+| gain at f0 after trim | -4 to +1 dB | -0.72 dB | -0.95 (ss_hot_lowrc) to +0.73 dB (ff_hot) | trim |
+| THD, 100 mVpp at f0 | at most -40 dBc | -51.5 dBc | -45.2 dBc (ff_hot) | thd |
+| input-referred noise, 1 to 40 MHz | at most 250 uV | 225.5 uV, 93.8 uV of it flicker | | noise |
+| power | at most 9 mW | 8.08 mW | | tran |
+| output level error | within 30 mV | -0.7 mV | -10.1 mV (mismatch) | tran |
+| OTA step overshoot | at most 15 % | 0 % | 0.04 % | ota_stab |
 | buffer step overshoot | at most 15 % | 0.05 % | 0.15 % | buf_stab |
-| start-up | at most 20 us | 2.7 us | 5.8 us (ss_cold) | startup |
-| model f0 against the transistors, same code | within 1 % | +0.08 % | +0.13 % (ss_hot_lowrc) | model |
-| OTA headroom (own row, schematic OTA) | at least 50 mV | 61.6 mV | 31.2 mV (ss_hot_lowrc, missed, pending) | ota_op, corrected bench (doc/notes/ota-headroom-sweep.md) |
-| THD, 200 mVpp (stretch) | at most -46 dBc | -35.8 dBc | -32.4 dBc (ss_hot) | thd |
-| rejection at 10.0 MHz (stretch) | at least 30 dB | 31.9 dB | 29.9 dB (ss_hot_lowrc) | trim |
+| start-up | at most 20 us | 3.8 us | 5.8 us (ss_cold) | startup |
+| x and y levels after start-up (own row) | within 50 mV of vcm | 2.5 mV | 13.0 mV (ff_hot) | startup |
+| supply current after start-up (own row) | within 5 % of the operating point | -0.89 % | -2.33 % (ss_cold) | startup |
+| small tone after start-up (own row) | within 1 dB of the AC gain | -0.02 dB | -0.49 dB (ff_hot) | startup |
+| output level after start-up (own row) | within 30 mV | 0.2 mV | 2.8 mV (ss_cold) | startup |
+| model f0 against the transistors, same code | within 1 % | +0.02 % | -0.21 % (ss_hot) | model |
+| OTA headroom (own row, schematic OTA) | at least 50 mV | 76.0 mV | 46.5 mV (ss_hot_lowrc, missed, pending) | ota_op |
+| THD, 200 mVpp (stretch) | at most -46 dBc | -44.6 dBc | -33.6 dBc (ff_hot) | thd |
+| rejection at 10.0 MHz (stretch) | at least 30 dB | 32.6 dB | 31.9 dB (ss_hot_lowrc) | trim |
 
-The gyrator runs at about 12.5 pF a node with R_E = 0.64 kOhm, because kT/C sets the white noise, and every OTA width and current scales with gm. The drawn OTA lags 3.6 deg at 20 MHz at tt (3.0 to 4.7 deg over the corners), its gm R_E is 0.94 to 0.99 and its noise factor 9 to 14 (ota_stab). Three targets of the design are missed and stated here with their figures: f0 drift reaches -4.75 % at ss_hot_lowrc against a target of 4 %, THD reaches -40.6 dBc at ss_hot against a target of -45 dBc, and the gain after trim is -0.20 dB at ff_hot against a target of -0.3 dB. The bank still steps 1.8 % at the slow end, so parts there can be refused (doc/notes/trim-slow-end-step.md). The rows still unmet stand in signoff/pending with their reasons, and the design notes in doc/notes/ give each attempt. doc/design_review.rst keeps the review's findings and what covers each. runs/crossings.md holds the three crossed corners that the lock does not hold. doc/datasheet.md gives every figure with its curves, the trim procedure and the model.
+The gyrator runs at about 12.5 pF a node with R_E = 0.64 kOhm, because kT/C sets the white noise, and every OTA width and current scales with gm. Each OTA's PMOS sources are degenerated by 1.12 kOhm and mirror a local reference, which takes most of their noise away. R_E and R1 are built from short segments of one poly width, because the kit's model gives the contact heads no temperature coefficient, and that holds the drift within 4 %. The copy cascodes are driven from the OTA's inputs, so each copy's drain follows its shunt's and the OTA's HD2 at 50 mV peak falls by 6 to 16 dB (block_hd), and a small start-up device beside each one keeps the gyrator out of the state with x low and y high. The drawn OTA lags 4.4 deg at 20 MHz at tt (3.9 to 5.7 deg over the corners), its gm R_E is 0.94 to 0.96 and its noise factor 8.3 to 11.5 (ota_stab). Two targets of the design are missed and stated here with their figures: the gain after trim is +0.73 dB at ff_hot against a target of -0.3 dB, and the flicker part of the noise is 93.8 uV against 80 uV. The bank steps at most 1.48 % a code on the extracted section (doc/notes/capbank-low-end-step.md). The rows still unmet stand in signoff/pending with their reasons, and the design notes in doc/notes/ give each attempt. doc/design_review.rst keeps the review's findings and what covers each. runs/crossings.md holds the three crossed corners that the lock does not hold. doc/datasheet.md gives every figure with its curves, the trim procedure and the model.
 
-`signoff run signoff/ifp_section.toml` signs off the drawn section alone: zero DRC errors in the kit's KLayout deck and in Magic, LVS matched (182 devices), and section_f0_tt +0.01 % on the extraction (SIGNOFF PASS, same run). The section measures 207.6 x 241.3 um, 50,082 um2, and doc/ifp_section.png shows it.
+`signoff run signoff/ifp_section.toml` signs off the drawn section alone: zero DRC errors in the kit's KLayout deck and in Magic, LVS matched, and section_f0_tt met on the extraction (SIGNOFF PASS, same run). The section measures 199.7 x 253.1 um, 50,562 um2, and doc/ifp_section.png shows it.
 
 ## Set-up and use
 

@@ -6,9 +6,9 @@ sokol-ifpass is a hard macro for the IF chain of a low-power radio: a fourth-ord
 
 Two identical second-order sections are cascaded, each followed by a PMOS source-follower buffer. In a section the input resistor R1 feeds node x, where a MIM capacitor bank C1 sits in parallel with a grounded gyrator inductor, made of two OTAs and a second bank C at node y. The section's centre frequency is f0 = 1/(2π R_E C) and its Q is R1'/R_E, where R1' is R1 plus the driving resistance, so Q sits near 4.3 and the cascade's -3 dB bandwidth near 0.64 f0/Q = 3 MHz.
 
-Each OTA is a linear degenerated transconductor. Its inputs are flipped voltage followers, whose local feedback holds the followers' gate-source voltages constant, so the whole input appears across the degeneration resistor R_E and gm = 1/R_E. R_E is res_high_po, the same material as R1, so Q tracks over process, and f0 rests on R_E and the MIM capacitance alone. Those move by up to ±25 % between the kit's corners, which the trim takes out: each bank has a fixed MIM and six binary units (0.124 pF unit) switched to vss by nfet_01v8 switches, and all four banks take the same code.
+Each OTA is a linear degenerated transconductor. Its inputs are flipped voltage followers, whose local feedback holds the followers' gate-source voltages constant, so the whole input appears across the degeneration resistor R_E and gm = 1/R_E. R_E is res_high_po in three short segments and R1 twelve of the same segment, so Q tracks over process and the segments' contact heads, which have no temperature coefficient in the kit's model, hold the drift within 4 %, and f0 rests on R_E and the MIM capacitance alone. Those move by up to ±25 % between the kit's corners, which the trim takes out: each bank has a fixed MIM and six binary units (0.130 pF unit) switched to vss by nfet_01v8 switches, and all four banks take the same code.
 
-The OTAs lag 3 to 5 degrees at 20 MHz, which would raise each section's gain by about 1.4 dB a degree. The bank at y returns to vss through R_z, whose zero cancels the lag after trim. Half of R_z is a triode nfet_01v8 gated by the bias line vbn, so that it follows the OTAs' shunt devices, and half is res_high_po, which follows R_E.
+The OTAs lag 4 to 6 degrees at 20 MHz, which would raise each section's gain by about 1.4 dB a degree. The bank at y returns to vss through R_z, whose zero cancels the lag after trim. Half of R_z is a triode nfet_01v8 gated by the bias line vbn, so that it follows the OTAs' shunt devices, and half is res_high_po, which follows R_E.
 
 ```
  vin ── R1 ─┬─ x1 ── buf1 ── b1 ── R1 ─┬─ x2 ── buf2 ── vout
@@ -45,44 +45,48 @@ The OTAs lag 3 to 5 degrees at 20 MHz, which would raise each section's gain by 
 
 ## Performance
 
-Every figure below comes from one run, `make test` at commit 2d3b59a, whose `signoff run signoff/ifpass.toml` left its table in build/signoff/ifpass/spec/table.md and values.csv (20 of 21 rows met, 3 of 3 planted faults caught; its verdict was SIGNOFF FAIL only because signoff/pending still listed the noise row, which the run met). The work tree then differed from that commit only in documents, which is why the run's commit file reads 7617695-dirty. The transistor rows simulate the drawn section's extracted netlist (capacitance only) with the buffers and the bias block from their schematics; signoff's own table says "on the schematic" beside every row because of those schematic blocks. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, R and C high), ss_hot (ss, 1.62 V, 85 C, R and C high), ff_hot (ff, 1.98 V, 85 C, R and C low) and ss_hot_lowrc (ss, 1.62 V, 85 C, R and C low). Mismatch is ten fixed-seed samples at tt.
+Every figure below comes from one run, `signoff run signoff/ifpass.toml` in `.ci/run` on a fresh clone of commit 62ac46b, which left its table in build/signoff/ifpass/spec/table.md and values.csv (23 of 25 rows met, SIGNOFF OPEN with the two missed rows in signoff/pending). The transistor rows simulate the drawn section's extracted netlist (capacitance only) with the buffers and the bias block from their schematics; signoff's own table says "on the schematic" beside every row because of those schematic blocks. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, R and C high), ss_hot (ss, 1.62 V, 85 C, R and C high), ff_hot (ff, 1.98 V, 85 C, R and C low) and ss_hot_lowrc (ss, 1.62 V, 85 C, R and C low). Mismatch is ten fixed-seed samples at tt.
 
 | Figure | Limit | tt | Worst of the five corners | Mismatch, worst | Netlist |
 |---|---|---|---|---|---|
-| f0 after a 27 C trim | within ±1 % | +0.02 % | +0.68 % (ss_cold, ss_hot) | -0.61 % | extracted |
-| trim code | 4 to 59 | 26 | 10 (ss_cold, ss_hot) to 50 (ss_hot_lowrc) | | extracted |
-| f0 drift after trim, at -20 C and 85 C | within ±5 % | +3.25 %, -4.39 % | -4.75 % (ss_hot_lowrc), +3.70 % (ff_hot) | | extracted |
-| -3 dB bandwidth after trim | 2.0 to 4.0 MHz | 3.08 MHz | 2.75 MHz (ff_hot), 3.28 MHz (ss_cold) | 3.00 to 3.13 MHz | extracted |
-| gain at f0 after trim | -4 to +1 dB | -1.53 dB | -1.91 dB (ss_hot_lowrc), -0.20 dB (ff_hot) | -1.97 to -0.81 dB | extracted |
-| THD, 100 mVpp at f0 | at most -40 dBc | -44.2 dBc | -40.6 dBc (ss_hot) | -43.1 dBc | extracted |
-| input-referred noise, 1 to 40 MHz | at most 250 µV rms | 249.4 µV, 104.6 µV of it flicker | | | extracted |
-| power, with iref | at most 9 mW | 8.76 mW | | | extracted |
-| f0 at code 26, before trim | within ±3 % at tt | +0.02 % | | | extracted |
-| gain at f0 at code 26, before trim | -4 to +1 dB | -1.48 dB | +5.53 dB (ff_hot, missed), -4.04 dB (ss_cold, missed) | | extracted |
-| output DC level error | within ±30 mV | -0.7 mV | -1.4 mV (ss_hot) | +8.2 mV | extracted |
-| OTA step overshoot | at most 15 % | 0 % | 0.03 % (ff_hot) | | extracted |
+| f0 after a 27 C trim | within ±1 % | -0.40 % | +0.09 % (ss_hot_lowrc), -0.14 % (ff_hot) | -0.51 % | extracted |
+| trim code | 4 to 59 | 27 | 7 (ss_cold, ss_hot) to 57 (ss_hot_lowrc) | | extracted |
+| f0 drift after trim, at -20 C and 85 C | within ±5 % | +1.91 %, -2.57 % | -3.20 % (ss_cold, ss_hot), +2.22 % (ff_hot) | | extracted |
+| -3 dB bandwidth after trim | 2.0 to 4.0 MHz | 2.92 MHz | 2.60 MHz (ff_hot), 3.00 MHz (ss_cold) | 2.85 to 2.95 MHz | extracted |
+| gain at f0 after trim | -4 to +1 dB | -0.72 dB | -0.95 dB (ss_hot_lowrc), +0.73 dB (ff_hot) | -0.92 to -0.33 dB | extracted |
+| THD, 100 mVpp at f0 | at most -40 dBc | -51.5 dBc | -45.2 dBc (ff_hot) | -50.1 dBc | extracted |
+| input-referred noise, 1 to 40 MHz | at most 250 µV rms | 225.5 µV, 93.8 µV of it flicker | | | extracted |
+| power, with iref | at most 9 mW | 8.08 mW | | | extracted |
+| f0 at code 26, before trim | within ±3 % at tt | +0.59 % | | | extracted |
+| gain at f0 at code 26, before trim | -4 to +1 dB | -0.40 dB | +10.68 dB (ff_hot, missed), -3.35 dB (ss_cold) | | extracted |
+| output DC level error | within ±30 mV | -0.7 mV | -1.4 mV (ss_hot) | -10.1 mV | extracted |
+| OTA step overshoot | at most 15 % | 0 % | 0.04 % (ff_hot) | | extracted |
 | buffer level-loop overshoot | at most 15 % | 0.05 % | 0.15 % (ss_hot_lowrc) | | schematic |
-| start-up after a 1 µs supply ramp | at most 20 µs | 2.7 µs | 5.8 µs (ss_cold) | | extracted |
-| OTA headroom past Vdsat, 100 mVpp | at least 50 mV | 61.6 mV | 31.2 mV (ss_hot_lowrc, missed) | | schematic OTA, corrected bench |
-| model f0 against the transistors | within ±1 % | +0.08 % | +0.13 % (ss_hot_lowrc) | | model and extracted |
-| THD, 200 mVpp at f0 (stretch) | at most -46 dBc | -35.8 dBc | -32.4 dBc (ss_hot) | | extracted |
-| rejection at 10.0 MHz after trim (stretch) | at least 30 dB | 31.9 dB | 29.9 dB (ss_hot_lowrc) | | extracted |
+| start-up after a 1 µs supply ramp | at most 20 µs | 3.8 µs | 5.8 µs (ss_cold) | | extracted |
+| x1, y1, x2, y2 from vcm after start-up | within ±50 mV | 2.5 mV | 13.0 mV (ff_hot) | | extracted |
+| supply current after start-up, against the operating point | within ±5 % | -0.89 % | -2.33 % (ss_cold) | | extracted |
+| small tone after start-up, against the AC gain | within ±1 dB | -0.02 dB | -0.49 dB (ff_hot) | | extracted |
+| output level after start-up | within ±30 mV | 0.2 mV | 2.8 mV (ss_cold) | | extracted |
+| OTA headroom past Vdsat, 100 mVpp | at least 50 mV | 76.0 mV | 46.5 mV (ss_hot_lowrc, missed) | | schematic OTA |
+| model f0 against the transistors | within ±1 % | +0.02 % | -0.21 % (ss_hot) | | model and extracted |
+| THD, 200 mVpp at f0 (stretch) | at most -46 dBc | -44.6 dBc | -33.6 dBc (ff_hot) | | extracted |
+| rejection at 10.0 MHz after trim (stretch) | at least 30 dB | 32.6 dB | 31.9 dB (ss_hot_lowrc) | | extracted |
 
-The drawn OTA lags 3.0 to 4.7 degrees at 20 MHz over the corners, and its gm·R_E is 0.94 to 0.99 (ota_stab). The stretch rows gate nothing and are printed as they stand.
+The drawn OTA lags 3.9 to 5.7 degrees at 20 MHz over the corners, its gm·R_E is 0.94 to 0.96 and its noise factor 8.3 to 11.5 (ota_stab). The four start-up rows are the project's own: after the supply ramp they check that both gyrators sit at their operating point and pass a small tone, because the buffers' level loop holds vout at 0.9 V whatever the sections do. The stretch rows gate nothing and are printed as they stand.
 
 ## Curves
 
 The plots are made by `make datasheet` (doc/plot_datasheet.tcl with gnuplot) from the run above and from the model records that `make records` (models/records.tcl) wrote from that run's model parameters into runs/model_trim_curve.csv and runs/model_thd.csv. Each plot names its run and netlist under it.
 
-The response after trim at each corner's own temperature, on transistors. The peak gain spans -1.9 to -0.2 dB and the -3 dB bandwidth 2.75 to 3.28 MHz.
+The response after trim at each corner's own temperature, on transistors. The peak gain spans -0.95 to +0.73 dB and the -3 dB bandwidth 2.60 to 3.00 MHz.
 
 ![Response after trim](datasheet_response.png)
 
-The model's f0 at every code at each corner's temperature. At 27 C the trim chooses code 26 at tt, 10 at the slow corners and 49 to 50 at the fast ones, well inside codes 4 to 59. Records this long are not simulated on transistors; the model's f0 holds to 0.13 % at the code of each corner's trim.
+The model's f0 at every code at each corner's temperature. At 27 C the trim chooses code 27 at tt, 7 at the slow corners and 56 to 57 at the fast ones, inside codes 4 to 59 with two codes to spare. Records this long are not simulated on transistors; the model's f0 holds to 0.21 % at the code of each corner's trim.
 
 ![f0 against code](datasheet_trim_curve.png)
 
-f0 against temperature after a 27 C trim, on transistors. f0 falls as the part warms, because res_high_po's resistance rises with temperature, and the worst drift is -4.75 % at 85 C.
+f0 against temperature after a 27 C trim, on transistors. f0 falls as the part warms, because res_high_po's resistance rises with temperature, and the worst drift is -3.20 % at 85 C at the slow corners.
 
 ![Drift](datasheet_drift.png)
 
@@ -90,7 +94,7 @@ THD against input level at f0 from the model (lines), with the thd bench's trans
 
 ![THD against level](datasheet_thd.png)
 
-The output noise density at tt, from .noise on transistors. It peaks near 87 nV/√Hz at f0, and the input-referred total from 1 to 40 MHz is 249.4 µV rms.
+The output noise density at tt, from .noise on transistors. It peaks near 91 nV/√Hz at f0, and the input-referred total from 1 to 40 MHz is 225.5 µV rms.
 
 ![Output noise density](datasheet_noise.png)
 
@@ -108,11 +112,11 @@ At most eight sweeps are made, the verification and its repeat included. A peak 
 
 ### Repeatability and guard band
 
-The procedure is built for a gain repeatability of 0.1 dB a reading (one standard deviation, `repeatability_db`). It follows from the budget at the bank's largest step, 1.48 %. Half the step (0.74 %), the estimate (0.03 %) and the offset between the fitted peak and the -3 dB centre that the rows judge (0.07 %) leave 0.16 % of the 1 % for the guard band, which is three standard deviations of the verified f0. A verified f0 is accepted within 1 % less its guard band and the centre offset. On the first verification, with one reading a frequency, the guard band the procedure applies is 0.27 to 0.29 % in the trim bench's logs at tt. Within that band either side of the limit, the code is measured again with 25 readings a frequency, which shrinks the guard band five times (to about 0.056 %), before it is accepted or refused. So a part whose best code lies half the largest step off (0.74 %) is returned after its repeat, with 0.90 % of the budget used. A frequency read more than once is averaged, and the mean weighs as many readings as it holds.
+The procedure is built for a gain repeatability of 0.1 dB a reading (one standard deviation, `repeatability_db`). It follows from the budget at the bank's largest step, 1.48 %. Half the step (0.74 %), the estimate (0.03 %) and the offset between the fitted peak and the -3 dB centre that the rows judge (0.07 %) leave 0.16 % of the 1 % for the guard band, which is three standard deviations of the verified f0. A verified f0 is accepted within 1 % less its guard band and the centre offset. On the first verification, with one reading a frequency, the guard band the procedure applied was 0.24 to 0.27 % in the trim records of the run above. Within that band either side of the limit, the code is measured again with 25 readings a frequency, which shrinks the guard band five times (0.059 to 0.061 % in the trim bench's records at ss_cold and ss_hot while the bank was resized), before it is accepted or refused. No part in the run above needed the repeat. So a part whose best code lies half the largest step off (0.74 %) is returned after its repeat, with 0.90 % of the budget used. A frequency read more than once is averaged, and the mean weighs as many readings as it holds.
 
-Against ngspice in the run above, the trim bench swept five or six codes a part at every corner with 13 to 15 ngspice runs. One of the ten mismatch samples at tt (sample 6) fell in the ambiguous band and was accepted after its repeat of 25 readings, estimated at +0.68 % and measured at +0.63 % by the -3 dB centre.
+Against ngspice in the run above, the trim bench measured four or five codes a part with 10 to 12 ngspice runs, at every corner and for every mismatch sample.
 
-A best code 0.9 % off would need a step of 1.8 % or more, as the earlier bank had at ss_cold. The procedure refuses such a part by its own budget (0.90 % + 0.07 % + 0.056 % is over 1 %), and its test, verify-coarse-0.9, is a listed miss in tests/misses (doc/notes/capbank-low-end-step.md).
+A best code 0.9 % off would need a step of 1.8 % or more, as the earlier bank had at ss_cold. The procedure refuses such a part by its own budget (0.90 % + 0.07 % + 0.06 % is over 1 %), and its test, verify-coarse-0.9, is a listed miss in tests/misses (doc/notes/capbank-low-end-step.md).
 
 The procedure's own tests (tests/trim/noise.test, seeded synthetic parts; `make test-trim`) printed the following in the run above, and no returned code was more than 1 % off in truth in any of them:
 
