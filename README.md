@@ -69,7 +69,7 @@ make         # draws the section, then every bench at tt without mismatch and th
 make test    # regenerates the bank netlist, draws the section, runs signoff run on each configuration in signoff/, then the Tcl and model tests
 ```
 
-`make test` takes about 26 minutes on 8 cores, most of it the thd bench on the extracted section. `make layout` writes build/layout/ifp_section.gds and `make layout-plot` its picture. `make test-tcl` runs the Tcl tests alone: the trim procedure and its tester interface, the model's Icarus testbench, the model fit, the records and plot scripts, and the THD, response and flicker readers. `make test-trim`, `make test-thd` and `make test-model` run one set each. `make corners` runs every bench at every corner with mismatch and copies the table to runs/corners.md, and `make crossings` runs the crossed corners into runs/crossings.md. After `make test`, `make records` writes the model's records of the last signoff run into runs/ (about 9 minutes), and `make datasheet` makes the records and the datasheet's plots in doc/ (it needs gnuplot, from Debian's gnuplot-nox).
+`make test` took 39 minutes on 8 cores in `.ci/run` at 62ac46b (32 minutes of it the whole filter's benches on the extracted section and 7 the planted faults), over the 30 minutes that CI aims at. `make layout` writes build/layout/ifp_section.gds and `make layout-plot` its picture. `make test-tcl` runs the Tcl tests alone: the trim procedure and its tester interface, the model's Icarus testbench, the model fit, the records and plot scripts, and the THD, response and flicker readers. `make test-trim`, `make test-thd` and `make test-model` run one set each. `make corners` runs every bench at every corner with mismatch and copies the table to runs/corners.md, and `make crossings` runs the crossed corners into runs/crossings.md. After `make test`, `make records` writes the model's records of the last signoff run into runs/ (about 9 minutes), and `make datasheet` makes the records and the datasheet's plots in doc/ (it needs gnuplot, from Debian's gnuplot-nox).
 
 The macro has no logic: the trim bits are pins, and the code is stored by the chip around it. So there is no logic testbench, no configuration of kind block and no OpenROAD flow.
 

@@ -177,13 +177,13 @@ models/ifpass.sv is a real-number SystemVerilog model of the filter for chip sim
 The defaults are the design's nominal values. For a corner, take the parameters that the model bench wrote into its run folder, spec/model/CORNER/model_parameters.txt of a signoff run, for example with Icarus:
 
 ```
-iverilog -g2012 -P tb.F0_A_HZ=25086423.6 ... -o sim.vvp models/ifpass.sv tb.sv
+iverilog -g2012 -P tb.F0_A_HZ=22777415.4 ... -o sim.vvp models/ifpass.sv tb.sv
 ```
 
 ```systemverilog
-ifpass #(.CODE_A(10), .F0_A_HZ(25086423.6), .Q_A(5.2007), .GAIN_A(1.1306),
-         .CODE_B(42), .F0_B_HZ(16546757.0), .Q_B(3.7635), .GAIN_B(0.8221),
-         .A2(2.099), .A3(-5.666)) if_filter (.vin(if_in), .trim(if_trim), .vout(if_out));
+ifpass #(.CODE_A(15), .F0_A_HZ(22777415.4), .Q_A(5.0703), .GAIN_A(1.1023),
+         .CODE_B(39), .F0_B_HZ(17706658.9), .Q_B(3.9912), .GAIN_B(0.8701),
+         .A2(0.710), .A3(-5.390)) if_filter (.vin(if_in), .trim(if_trim), .vout(if_out));
 ```
 
 The model reads vin once a step and lags it by one step, so a driver on the same time grid should use nonblocking assignments. A trim bit at x or z, or a non-finite vin, makes vout NaN and reports one error, and the filter restarts from rest once the input is valid again. The signs of A2 and A3 are not measured (HD2 and HD3 carry none): A2 is taken positive and A3 negative, which matters for intermodulation products but not for THD.
@@ -194,26 +194,27 @@ The model bench gave, at each corner of the same run:
 
 | Corner | Code | Transistor f0 | Model f0 | model_f0 | Section Q | A2 (1/V) | A3 (1/V²) | Model THD 100 / 200 mVpp | thd bench 100 / 200 mVpp |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 26 | 20.005 MHz | 20.020 MHz | +0.08 % | 4.17 | 2.03 | -5.4 | -42.4 / -36.4 dBc | -44.2 / -35.8 dBc |
-| ss_cold | 10 | 20.723 MHz | 20.726 MHz | +0.01 % | 4.09 | 2.38 | -10.8 | -41.0 / -35.2 dBc | -43.4 / -34.9 dBc |
-| ss_hot | 10 | 19.190 MHz | 19.183 MHz | -0.04 % | 4.18 | 3.06 | -9.7 | -38.7 / -32.8 dBc | -40.6 / -32.4 dBc |
-| ff_hot | 49 | 19.412 MHz | 19.400 MHz | -0.06 % | 4.48 | 2.48 | -0.7 | -40.7 / -34.7 dBc | -42.2 / -33.4 dBc |
-| ss_hot_lowrc | 50 | 18.995 MHz | 19.020 MHz | +0.13 % | 4.00 | 2.74 | -6.2 | -39.6 / -33.7 dBc | -41.6 / -33.2 dBc |
+| tt | 27 | 19.920 MHz | 19.925 MHz | +0.02 % | 4.39 | 0.71 | -5.4 | -51.6 / -45.5 dBc | -51.5 / -44.6 dBc |
+| ss_cold | 7 | 20.269 MHz | 20.237 MHz | -0.16 % | 4.37 | 0.24 | -5.5 | -60.5 / -53.7 dBc | -62.5 / -51.2 dBc |
+| ss_hot | 7 | 19.334 MHz | 19.293 MHz | -0.21 % | 4.58 | 1.26 | -7.4 | -46.4 / -40.4 dBc | -46.2 / -40.3 dBc |
+| ff_hot | 56 | 19.668 MHz | 19.650 MHz | -0.10 % | 4.80 | 1.70 | -7.1 | -44.1 / -38.1 dBc | -45.2 / -33.6 dBc |
+| ss_hot_lowrc | 57 | 19.430 MHz | 19.424 MHz | -0.03 % | 4.33 | 1.09 | -10.7 | -47.8 / -41.8 dBc | -47.3 / -41.2 dBc |
 
-The model's f0 holds to 0.13 % at every corner. Its THD is 1.5 to 2.4 dB worse than the transistors' at 100 mVpp and within 1.3 dB at 200 mVpp, because the transistors' HD2 grows by about 9 dB for each doubling of the level where one quadratic term gives 6 dB (doc/notes/model-q-law.md).
+The model's f0 holds to 0.21 % at every corner. At 100 mVpp its THD lies within 2.0 dB of the transistors' (1.1 dB pessimistic at ff_hot, 2.0 dB at ss_cold). At 200 mVpp it is up to 4.5 dB optimistic at ff_hot, where the transistors' HD2 grows faster than the 6 dB a doubling that one quadratic term gives (doc/notes/model-q-law.md).
 
 ## Layout
 
-The section (two OTAs, R1, R_z and both banks) is drawn in Magic from the kit's device generators by layout/ifp_section.tcl and measures 207.6 x 241.3 µm (50,082 µm²). The two banks are interleaved in one array with a ring of dummy units, R1 and both R_E lie side by side in one orientation, and each input follower has an isolated p-well of its own, tied to its source. The buffers and the bias block are not drawn yet; the macro's area is two sections plus those.
+The section (two OTAs, R1, R_z and both banks) is drawn in Magic from the kit's device generators by layout/ifp_section.tcl and measures 199.7 x 253.1 µm (50,562 µm²). The two banks are interleaved in one array with a ring of dummy units, R1 and both R_E lie side by side in one orientation, and each input follower and each driven copy cascode has an isolated p-well of its own, tied to its source. The buffers and the bias block are not drawn yet; the macro's area is two sections plus those.
 
 ![Drawn section](ifp_section.png)
 
 ## Limitations
 
-- The input-referred noise is 249.4 µV at tt, within 250 µV by 0.6 µV, and 104.6 µV of it is flicker. The OTAs' noise factor, 9 to 14, is set by the mirror copies and shunts that the headroom rule sizes (doc/notes/ota-noise.md).
-- Before trim, the gain at the filter's own f0 reaches +5.53 dB at ff_hot and +2.92 dB at ss_hot_lowrc, and -4.04 dB at ss_cold, where the untrimmed f0 is near 25 MHz and the OTAs' lag at that frequency is no longer cancelled by R_z (doc/notes/filter-excess-phase.md). After trim the gain is within -1.9 to -0.2 dB at every corner. The same miss stands at the crossed corner ff with low R and C at 85 C and 1.62 V (runs/crossings.md).
-- The stretch rows are missed: THD at 200 mVpp is -32.4 dBc at worst against -46 dBc, and the rejection at 10.0 MHz is 29.9 dB at ss_hot_lowrc against 30 dB.
+- Before trim, the gain at the filter's own f0 reaches +10.68 dB at ff_hot and +9.24 dB at ss_hot_lowrc, and -3.35 dB at ss_cold, where the untrimmed f0 is near 25 MHz and the OTAs' lag at that frequency is no longer cancelled by R_z (doc/notes/filter-excess-phase.md). After trim the gain is within -0.95 to +0.73 dB at every corner. The same miss stands at the crossed corner ff with low R and C at 85 C and 1.62 V, +8.31 dB (runs/crossings.md).
+- The OTA's shunt keeps 46.5 mV past Vdsat at ss_hot_lowrc over a 100 mVpp input, against the 50 mV that the project's own headroom row asks for.
+- The flicker part of the noise is 93.8 µV at tt, and the OTA's HD2 at 50 mV peak is -48.5 dBc at ff_hot and ss_hot_lowrc, against design targets of 80 µV and -50 dBc.
+- The stretch row for THD at 200 mVpp is missed, at -33.6 dBc at ff_hot against -46 dBc.
 - The buffers and the bias block are simulated from their schematics; only the section is drawn.
-- The model's distortion terms are fitted at one code per corner and carry no sign; its THD is about 2 dB pessimistic at 100 mVpp.
+- The model's distortion terms are fitted at one code per corner and carry no sign; its THD at 200 mVpp is up to 4.5 dB optimistic.
 
-These rows stand in signoff/pending with their reasons, and the design notes in doc/notes give each attempt.
+The rows that are missed stand in signoff/pending with their reasons, and the design notes in doc/notes give each attempt.
