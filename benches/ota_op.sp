@@ -1,4 +1,4 @@
-ota_op: headroom of every saturated OTA device over a 100 mVpp input
+ota_op: headroom of every saturated OTA device over a 100 mVpp input and a 100 mVpp output swing
 .include ../ip/ifp_ota.sp
 .include ../ip/ifp_bias.sp
 
@@ -22,30 +22,55 @@ vout out vcm 0
 .control
 set num_threads=1
 op
-* headroom over the 100 mVpp input range: vds beyond vdsat of each saturated device
-* Device parameters must be saved before the sweep, or ngspice keeps only their last point.
-save vstep#branch @m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xfb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xfb.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xsa.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsa.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsb.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xma.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xma.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmb.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xpa.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpa.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xpm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpm2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-dc vstep -0.05 0.05 0.01
+* vds beyond vdsat of each saturated device over the 100 mVpp input, with the output swinging
+* +-50 mV about vcm as node y does. Device parameters must be saved before the sweep, or ngspice
+* keeps only their last point.
+save vstep#branch @m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xfb.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xfb.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xsa.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsa.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xsb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xsb.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xma.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xma.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmb.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmb.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xoa.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xoa.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xob.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xob.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xpa.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpa.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xpm1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xpm2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpm2.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xpc1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xpc2.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+dc vstep -0.05 0.05 0.01 vout -0.05 0.05 0.05
 let sweep_points = length(@m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vds])
 print sweep_points
 * every device's margin is printed under one name, and the row holds each of them
 let headroom_mv = 1000*vecmin(@m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfa.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo xfa
 print headroom_mv
 let headroom_mv = 1000*vecmin(@m.xdut.xfb.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xfb.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo xfb
 print headroom_mv
 let headroom_mv = 1000*vecmin(@m.xdut.xsa.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsa.msky130_fd_pr__nfet_01v8[vdsat])
+echo xsa
 print headroom_mv
 let headroom_mv = 1000*vecmin(@m.xdut.xsb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xsb.msky130_fd_pr__nfet_01v8[vdsat])
+echo xsb
 print headroom_mv
 let headroom_mv = 1000*vecmin(@m.xdut.xma.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xma.msky130_fd_pr__nfet_01v8[vdsat])
+echo xma
 print headroom_mv
 let headroom_mv = 1000*vecmin(@m.xdut.xmb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmb.msky130_fd_pr__nfet_01v8[vdsat])
+echo xmb
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xoa.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xoa.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo xoa
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xob.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xob.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+echo xob
 print headroom_mv
 let headroom_mv = 1000*vecmin(@m.xdut.xpa.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpa.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo xpa
 print headroom_mv
 let headroom_mv = 1000*vecmin(@m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpb.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo xpb
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xpm1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpm1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo xpm1
 print headroom_mv
 let headroom_mv = 1000*vecmin(@m.xdut.xpm2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpm2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo xpm2
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xpc1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpc1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo xpc1
+print headroom_mv
+let headroom_mv = 1000*vecmin(@m.xdut.xpc2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.xdut.xpc2.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo xpc2
 print headroom_mv
 
 .endc

@@ -40,7 +40,7 @@ xc2 y ybot vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
 * about 45 Ohm of it the nfet. The poly half is long enough to pay for the lag of the driven copy
 * cascodes in the OTA, and longer would push the fast corners' trim code past 59.
 xrz zmid vbn vss vss sky130_fd_pr__nfet_01v8 w=297 l=0.5 nf=27 ad=86.1 as=86.1 pd=324 ps=324
-xrzp1 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=1.1
-xrzp2 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=1.1
+xrzp1 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=1.3
+xrzp2 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=1.3
 
 .ends ifp_section
