@@ -20,14 +20,14 @@ xdiodeq qgate qgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 ad=0.203 as=0.
 
 * vcp: a vsg multiplier around a replica of the OTA's mirror device
 * xmult runs at the mirror's density and length, so vdd - vcp = vsg (1 + R2/R1) follows the
-* mirror's vsg over process and temperature. 1.47 vsg puts the mirror and its cascode equally far
-* past vdsat at ss_hot_lowrc. R1 takes about 1 uA of the 20 uA, so the resistor corner barely
-* moves xmult's density.
+* mirror's vsg over process and temperature. 1.33 vsg sets the mirror and its cascode about
+* equally far past vdsat at ss_hot_lowrc. R1 takes about 1 uA of the 20 uA, so the resistor
+* corner barely moves xmult's density.
 xcopyc1 vcpm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcopyc2 vcpm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrm1 vdd mgate vss sky130_fd_pr__res_high_po w=0.35 l=590
-xrm2 mgate vcpm vss sky130_fd_pr__res_high_po w=0.35 l=275
-xmult vcpm mgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.74 l=0.35 ad=0.79 as=0.79 pd=6.06 ps=6.06
+xrm2 mgate vcpm vss sky130_fd_pr__res_high_po w=0.35 l=195
+xmult vcpm mgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=0.5 ad=1.13 as=1.13 pd=8.38 ps=8.38
 * The resistors' noise reaches the cascodes' gates, and with them the filter's output, so vcp is
 * filtered to vdd near 300 kHz.
 xrfcp vcpm vcp vss sky130_fd_pr__res_high_po w=0.35 l=98

@@ -50,13 +50,14 @@ xob  pm  inn ob  ob  sky130_fd_pr__nfet_01v8_lvt w=150 l=0.35 nf=12 ad=43.5 as=4
 xstb pm  db  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output mirror, cascoded
-* The mirror's gate sits at the cascode's drain, so vsg of xpm must cover vdsat of both. At ff the
-* lvt mirror's vth is near 0.12 V and no vcp keeps both saturated (doc/notes/ota-mirror-cascode.md).
-* l=0.35 keeps the mirror pole near 2 GHz, because half the signal passes it
-* The cascodes run at a ninth of the mirror's density, near weak inversion, for the least vdsat.
+* The mirror's gate sits at the cascode's drain, so vsg of xpm must cover vdsat of both. l=0.5
+* raises the mirror's vth by about 80 mV over l=0.35, which gives both 50 mV at ss_hot_lowrc for
+* 0.2 deg more lag. At ff_hot the lvt mirror's vth falls to about 0.2 V and no vcp keeps both
+* saturated (doc/notes/ota-mirror-cascode.md).
+* The cascodes run near weak inversion, for the least vdsat.
 xpc1 pm  vcp pd1 vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=56.3 as=56.3 pd=207 ps=207
-xpm1 pd1 pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.9 l=0.35 nf=5 ad=6.4 as=6.4 pd=25 ps=25
-xpm2 pd2 pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.9 l=0.35 nf=5 ad=6.4 as=6.4 pd=25 ps=25
+xpm1 pd1 pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=31.3 l=0.5 nf=5 ad=9.1 as=9.1 pd=35 ps=35
+xpm2 pd2 pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=31.3 l=0.5 nf=5 ad=9.1 as=9.1 pd=35 ps=35
 xpc2 out vcp pd2 vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=56.3 as=56.3 pd=207 ps=207
 
 .ends ifp_ota
