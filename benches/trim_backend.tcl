@@ -85,17 +85,59 @@ proc ::trim_backend::Key {frequency} {
     return [format %.0f $frequency]
 }
 
-# Header with its .temp line replaced
-proc ::trim_backend::HeaderAt {temp} {
+# Supply of the corner: the value of the header's one .param vdd= line
+proc ::trim_backend::supply {} {
+    variable header
+    return [lindex [HeaderLines $header] 1]
+}
+
+# Lines of a header and its supply. Exactly one line must set vdd, and alone, because the decks
+# take their supply, trim levels included, from that parameter.
+proc ::trim_backend::HeaderLines {path} {
+    if {[catch {open $path} channel]} {
+        error "cannot read the header $path: $channel"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set found {}
+    foreach line $lines {
+        if {![regexp -nocase {^\s*\.param\s.*\yvdd\s*=} $line]} {
+            continue
+        }
+        if {![regexp -nocase {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $line -> value]
+                || ![string is double -strict $value] || !($value > 0.0 && $value < Inf)} {
+            error "header $path: cannot read a supply from \"[string trim $line]\""
+        }
+        lappend found $value
+    }
+    if {[llength $found] != 1} {
+        error "header $path holds [llength $found] .param vdd= lines, not one"
+    }
+    return [list $lines [lindex $found 0]]
+}
+
+# Supply as written in names and cache keys: empty is the corner's own
+proc ::trim_backend::Supply {vdd} {
+    if {$vdd eq {}} {
+        set vdd [supply]
+    }
+    if {![string is double -strict $vdd] || !($vdd > 0.0 && $vdd < Inf)} {
+        error "trim_backend: supply '$vdd' is not a positive number"
+    }
+    return [format %g $vdd]
+}
+
+# Header with its .temp and .param vdd= lines replaced, one a temperature and supply
+proc ::trim_backend::HeaderAt {temp {vdd {}}} {
     variable header
     variable run_dir
-    set path [file join $run_dir [format header_t%s.spice [TempTag $temp]]]
+    set vdd [Supply $vdd]
+    set path [file join $run_dir [format header_t%s_v%s.spice [TempTag $temp] [TempTag $vdd]]]
     if {[file exists $path]} {
         return $path
     }
-    set channel [open $header]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [lindex [HeaderLines $header] 0]
 
     set found 0
     set output {}
@@ -103,6 +145,8 @@ proc ::trim_backend::HeaderAt {temp} {
         if {[regexp -nocase {^\s*\.temp\s} $line]} {
             set line ".temp $temp"
             set found 1
+        } elseif {[regexp -nocase {^\s*\.param\s} $line] && [regexp -nocase {\yvdd\s*=} $line]} {
+            set line ".param vdd=$vdd"
         }
         lappend output $line
     }
@@ -120,12 +164,12 @@ proc ::trim_backend::TempTag {temp} {
 }
 
 # Testbench around ifpass, with the analyses given as control lines
-proc ::trim_backend::WriteDeck {path temp code control source} {
+proc ::trim_backend::WriteDeck {path temp code control source {vdd {}}} {
     variable netlist
     variable includes
 
-    set lines [list "* ifpass trim testbench, code $code, $temp C"]
-    lappend lines ".include [HeaderAt $temp]"
+    set lines [list "* ifpass trim testbench, code $code, $temp C, [Supply $vdd] V"]
+    lappend lines ".include [HeaderAt $temp $vdd]"
     lappend lines ".include $netlist"
     foreach level $includes {
         lappend lines ".include $level"
@@ -163,7 +207,7 @@ proc ::trim_backend::WriteDeck {path temp code control source} {
 }
 
 # One ngspice batch run. Each entry of analyses is {ac_arguments data_file}.
-proc ::trim_backend::Run {name temp code analyses} {
+proc ::trim_backend::Run {name temp vdd code analyses} {
     set control {}
     foreach analysis $analyses {
         lassign $analysis arguments data
@@ -172,7 +216,7 @@ proc ::trim_backend::Run {name temp code analyses} {
         lappend control "let gain = vdb(vout) - vdb(source)"
         lappend control "wrdata $data gain"
     }
-    simulate $name $temp $code $control
+    simulate $name $temp $code $control "DC 0.9 AC 1" $vdd
 
     set results {}
     foreach analysis $analyses {
@@ -182,10 +226,10 @@ proc ::trim_backend::Run {name temp code analyses} {
 }
 
 # One ngspice batch run of the testbench with these control lines
-proc ::trim_backend::simulate {name temp code control {source "DC 0.9 AC 1"}} {
+proc ::trim_backend::simulate {name temp code control {source "DC 0.9 AC 1"} {vdd {}}} {
     variable run_dir
     set deck [file join $run_dir $name.sp]
-    WriteDeck $deck $temp $code $control $source
+    WriteDeck $deck $temp $code $control $source $vdd
     run_deck $deck
 }
 
@@ -215,12 +259,13 @@ proc ::trim_backend::run_deck {deck} {
     }
 }
 
-# Measurement callback for the trim: {*}[measurer TEMP] code frequencies
-proc ::trim_backend::measurer {temp} {
-    return [list ::trim_backend::Measure $temp]
+# Measurement callback for the trim: {*}[measurer TEMP ?VDD?] code frequencies. Without a
+# supply it measures at the corner's own.
+proc ::trim_backend::measurer {temp {vdd {}}} {
+    return [list ::trim_backend::Measure $temp [Supply $vdd]]
 }
 
-proc ::trim_backend::Measure {temp code frequencies} {
+proc ::trim_backend::Measure {temp vdd code frequencies} {
     variable cache
     variable run_dir
     variable grid_start
@@ -230,14 +275,14 @@ proc ::trim_backend::Measure {temp code frequencies} {
 
     # A second coarse sweep of a code is the trim's verification, so it gets a fresh run
     set coarse [expr {[lsearch -exact -real $frequencies $grid_start] >= 0}]
-    if {$coarse && [info exists cache($temp,$code,[Key $grid_start])]} {
-        array unset cache $temp,$code,*
+    if {$coarse && [info exists cache($temp,$vdd,$code,[Key $grid_start])]} {
+        array unset cache $temp,$vdd,$code,*
     }
 
     # A frequency listed more than once is simulated once, because ngspice repeats exactly
     set missing {}
     foreach frequency [lsort -real -unique $frequencies] {
-        if {![info exists cache($temp,$code,[Key $frequency])]} {
+        if {![info exists cache($temp,$vdd,$code,[Key $frequency])]} {
             lappend missing $frequency
         }
     }
@@ -245,9 +290,9 @@ proc ::trim_backend::Measure {temp code frequencies} {
     # Grid on the first visit. Anything off it is one linear sweep when evenly spaced (the fine
     # window), or single points.
     if {[llength $missing] > 0} {
-        set name [format trim_t%s_c%02d_r%d [TempTag $temp] $code $runs]
+        set name [format trim_t%s_v%s_c%02d_r%d [TempTag $temp] [TempTag $vdd] $code $runs]
         set analyses {}
-        set with_grid [expr {![info exists cache($temp,$code,[Key $grid_start])]}]
+        set with_grid [expr {![info exists cache($temp,$vdd,$code,[Key $grid_start])]}]
         if {$with_grid} {
             lappend analyses [list "lin $grid_points $grid_start $grid_stop" [file join $run_dir $name.grid.txt]]
         }
@@ -271,18 +316,18 @@ proc ::trim_backend::Measure {temp code frequencies} {
                 incr index
             }
         }
-        foreach pairs [Run $name $temp $code $analyses] {
+        foreach pairs [Run $name $temp $vdd $code $analyses] {
             foreach {frequency gain} $pairs {
-                set cache($temp,$code,[Key $frequency]) $gain
+                set cache($temp,$vdd,$code,[Key $frequency]) $gain
             }
         }
     }
 
     set gains {}
     foreach frequency $frequencies {
-        set key $temp,$code,[Key $frequency]
+        set key $temp,$vdd,$code,[Key $frequency]
         if {![info exists cache($key)]} {
-            error "no ngspice result at [Key $frequency] Hz for code $code"
+            error "no ngspice result at [Key $frequency] Hz for code $code at $vdd V"
         }
         lappend gains $cache($key)
     }
@@ -305,10 +350,17 @@ proc ::trim_backend::Even {frequencies} {
     return 1
 }
 
-# Dense sweep at one code: returns frequency gain pairs
-proc ::trim_backend::sweep {temp code start stop points} {
+# Dense sweep at one code: returns frequency gain pairs. doc/plot_datasheet.tcl reads the
+# final_tTEMP_cCODE.txt files as the corner's own sweeps at one code, and refuses any other name
+# of that pattern, so a sweep with a supply given is named supply_tTEMP_vVDD_cCODE even at the
+# corner's own supply.
+proc ::trim_backend::sweep {temp code start stop points {vdd {}}} {
     variable run_dir
-    set name [format final_t%s_c%02d [TempTag $temp] $code]
+    if {$vdd eq {}} {
+        set name [format final_t%s_c%02d [TempTag $temp] $code]
+    } else {
+        set name [format supply_t%s_v%s_c%02d [TempTag $temp] [TempTag [Supply $vdd]] $code]
+    }
     set data [file join $run_dir $name.txt]
-    return [lindex [Run $name $temp $code [list [list "lin $points $start $stop" $data]]] 0]
+    return [lindex [Run $name $temp $vdd $code [list [list "lin $points $start $stop" $data]]] 0]
 }
