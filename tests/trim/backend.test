@@ -168,3 +168,20 @@ test backend-run-names {run names carry the supply, and only dense sweeps with n
     }
     lmap run $::runs {lindex $run 0}
 } -match glob -result {trim_t27_v1p62_c26_r* supply_t27_v1p62_c26 supply_t27_v1p8_c27 final_t27_c26}
+
+test backend-simulate-old-call {simulate with the benches' five arguments runs at the corner's own supply} -setup {
+    rename ::trim_backend::run_deck ::trim_backend::saved_run_deck
+    proc ::trim_backend::run_deck {deck} {
+        set ::decks [list $deck]
+    }
+} -body {
+    set folder [backend_at simulate header_tt.spice]
+    ::trim_backend::simulate thd 85 27 {} "DC 0.9 AC 1 SIN(0.9 0 20e6)"
+    set text [read_text [lindex $::decks 0]]
+    set header [lindex [regexp -inline -line {^\.include\s+(\S+)$} $text] 1]
+    list [file tail $header] [string trim [lindex [header_settings $header] 0 0]]\
+        [regexp -line {^Vsource source 0 DC 0.9 AC 1 SIN\(0.9 0 20e6\)$} $text]
+} -cleanup {
+    rename ::trim_backend::run_deck {}
+    rename ::trim_backend::saved_run_deck ::trim_backend::run_deck
+} -result {header_t85_v1p8.spice {.param vdd=1.8} 1}

@@ -100,7 +100,7 @@ The output noise density at tt, from .noise on transistors. It peaks near 91 nV/
 
 ## Production trim
 
-The trim moves the capacitance of all four banks together, so 1/f0 is linear in the code: near the nominal code one code moves f0 by about 1.05 %, and no code moves it by more than 1.48 % (the carry from code 15 to 16, capbank bench on the extracted section at 27 C). The procedure is trim/ifpass_trim.tcl. It takes a measurement callback that returns the gain in dB at a list of frequencies for one code, so the same code runs against a tester or against ngspice (benches/trim_backend.tcl, which the trim bench uses at every corner).
+The production trim runs once on the tester at 1.8 V and 27 C, and the part then runs anywhere from 1.62 to 1.98 V. The trim moves the capacitance of all four banks together, so 1/f0 is linear in the code: near the nominal code one code moves f0 by about 1.05 %, and no code moves it by more than 1.48 % (the carry from code 15 to 16, capbank bench on the extracted section at 27 C). The procedure is trim/ifpass_trim.tcl. It takes a measurement callback that returns the gain in dB at a list of frequencies for one code, so the same code runs against a tester or against ngspice (benches/trim_backend.tcl, which the trim bench uses at every corner).
 
 For each part it does the following:
 1. At code 26 it sweeps 12 to 32 MHz in 1 MHz steps, then reads nine points 0.25 MHz apart around the highest one and fits a least-squares parabola in dB against ln f to the points within 2 dB of the top.
@@ -131,6 +131,22 @@ The procedure's own tests (tests/trim/noise.test, seeded synthetic parts; `make 
 
 A tester whose repeatability is worse than 0.1 dB can state it with --repeatability; the trim then stays correct but refuses more parts, as the last row shows.
 
+### Supply after trim
+
+The code found at 1.8 V stays in the part at every supply, so f0 moves with vdd after trim. The trim bench follows such a part at each corner's process, R and C (and mismatch draw) at 27 C: it takes the code of a 27 C trim at 1.8 V and reads f0 at 1.62, 1.8 and 1.98 V with the dense sweep of the f0 after trim row. At a corner that runs at 1.8 V the corner's own trim gives that code, and elsewhere the bench trims the part a second time at 1.8 V. The f0_supply row holds f0 at 1.62 and 1.98 V within ±1 % of 20.0 MHz. The bench also prints f0 at 1.62 and 1.98 V against f0 at 1.8 V at the same code (supply_shift_pct), which is the supply's share alone.
+
+f0 of a trimmed part against vdd, from `signoff sim signoff/ifpass.toml trim --corner CORNER --samples 0 --out build/supply_CORNER` at commit d25ddc3 for tt, ss_hot and ff_hot (extracted section, schematic buffers and bias):
+
+| Corner | Code at 1.8 V | f0 at 1.62 V | f0 at 1.8 V | f0 at 1.98 V | Supply alone, 1.62 V | Supply alone, 1.98 V |
+|---|---|---|---|---|---|---|
+| tt | 27 | 19.754 MHz (-1.23 %, missed) | 19.920 MHz (-0.40 %) | 20.006 MHz (+0.03 %) | -0.84 % | +0.43 % |
+| ss_hot | 8 | 19.695 MHz (-1.52 %, missed) | 19.863 MHz (-0.68 %) | 19.951 MHz (-0.25 %) | -0.85 % | +0.44 % |
+| ff_hot | 55 | 19.837 MHz (-0.81 %) | 20.019 MHz (+0.10 %) | 20.113 MHz (+0.56 %) | -0.91 % | +0.47 % |
+
+f0 rises with the supply. On the present OTA, going from 1.8 to 1.62 V lowers f0 by 0.84 to 0.91 %, and going to 1.98 V raises it by 0.43 to 0.47 %. The trim's own residual at 1.8 V takes up to about 0.7 % of the 1 %, which leaves the supply about 0.3 % either way, so the row is missed at 1.62 V at tt and ss_hot. At ss_hot and ff_hot the trim at 1.8 V picks a code one away from the corner's own (8 against 7 at ss_hot, 55 against 56 at ff_hot).
+
+The second trim and its sweeps cost 15 more ngspice runs at a corner that does not run at 1.8 V, and two more dense sweeps at tt. On the shared machine of these runs the bench took 30 runs in 289 s at ss_hot and 15 runs in 126 s at tt, against 15 runs in 136 s and 13 runs in 114 s at commit f888ec9 before the supply figures were added. The other corners and the mismatch samples were not run for this table.
+
 ### Tester interface
 
 `tclsh trim/ifpass_tester.tcl [--part ID] [--record FILE] [--repeatability DB]` runs the trim for one part and talks to the test program over stdin and stdout, one message a line:
@@ -146,7 +162,7 @@ Any other reply, a wrong count of gains, a gain that is not a finite number or t
 
 ### Trim record
 
-With --record (and in the trim bench, as trim_record.csv in its run folder) every part appends its record to a CSV file with one event a line. The columns are part, sweep, event, code, frequency_hz, reading, gain_db, points, readings, f0_hz, peak_db, residual_db, sigma_pct, item, value and message. The events are:
+With --record (and in the trim bench, as trim_record.csv in its run folder, with the second trim at 1.8 V in trim_record_v1p8.csv) every part appends its record to a CSV file with one event a line. The columns are part, sweep, event, code, frequency_hz, reading, gain_db, points, readings, f0_hz, peak_db, residual_db, sigma_pct, item, value and message. The events are:
 
 | Event | Holds |
 |---|---|
