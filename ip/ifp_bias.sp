@@ -10,28 +10,16 @@ xrbn iref vbn vss sky130_fd_pr__res_high_po w=0.69 l=20
 * The diode sits under a unit cascode on vcp, with its gate at the cascode's drain,
 * so it runs at the same vsd as every cascoded PMOS source and the copies match.
 xcopyp vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcascp vbp vcq pdrain vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascp vbp vcp pdrain vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiodep pdrain vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vcq: gate of the vbp diode's cascode, a narrow diode plus 10 uA in 7 kOhm
-xcopyq vcq vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrcq qgate vcq vss sky130_fd_pr__res_high_po w=0.35 l=6
-xdiodeq qgate qgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-
-* vcp: a vsg multiplier around a replica of the OTA's mirror device
-* xmult runs at the mirror's density and length, so vdd - vcp = vsg (1 + R2/R1) follows the
-* mirror's vsg over process and temperature. 1.33 vsg sets the mirror and its cascode about
-* equally far past vdsat at ss_hot_lowrc. R1 takes about 1 uA of the 20 uA, so the resistor
-* corner barely moves xmult's density.
-xcopyc1 vcpm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcopyc2 vcpm vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrm1 vdd mgate vss sky130_fd_pr__res_high_po w=0.35 l=590
-xrm2 mgate vcpm vss sky130_fd_pr__res_high_po w=0.35 l=195
-xmult vcpm mgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.9 l=0.5 ad=1.13 as=1.13 pd=8.38 ps=8.38
-* The resistors' noise reaches the cascodes' gates, and with them the filter's output, so vcp is
-* filtered to vdd near 300 kHz.
-xrfcp vcpm vcp vss sky130_fd_pr__res_high_po w=0.35 l=98
-xcfcp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* vcp: a narrow diode plus 10 uA in 7 kOhm
+* w=0.7 lifts vsg by about 1.4 Vov, so the lower PMOS's vsd follows its Vdsat over
+* temperature, and the resistor adds the 50 mV margin and the cascode's body effect.
+* A longer resistor trades the lower device's margin at ff_hot for the cascode's at ss_hot.
+xcopyc vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrcp pgate vcp vss sky130_fd_pr__res_high_po w=0.35 l=6
+xdiodec pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * vcn replica: follower from vref, a matched diode, and about 20 uA in 6.8 kOhm
 * Both lvt devices share one isolated p-well with the body at the common source, so

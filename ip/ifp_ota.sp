@@ -14,12 +14,11 @@ xrr  qr  vdd vss sky130_fd_pr__res_high_po w=0.35 l=34.25
 xpa  da  pg  qa  vdd sky130_fd_pr__pfet_01v8_lvt w=125 l=1 nf=10 ad=36.3 as=36.3 pd=133 ps=133
 xrsa qa  vdd vdd sky130_fd_pr__res_high_po w=1.41 l=3.66
 * Follower in its own isolated p-well with the body at its source, so that v(sa) follows the gate
-* one for one instead of 1/(1+eta). w=300 runs it near weak inversion and lifts v(sa), which the
-* shunt below needs at ss_hot_lowrc with the input 50 mV low.
+* one for one instead of 1/(1+eta). w=200 holds v(sa) near 0.34 V at tt and 0.29 V at ss_cold.
 * No cascode on its drain: at ff_hot the shunt's vgs leaves no room for one (see doc/notes).
-xfa  da  inp sa  sa  sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=24 ad=86.3 as=86.3 pd=320 ps=320
+xfa  da  inp sa  sa  sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=16 ad=57.5 as=57.5 pd=213 ps=213
 * shunt, regular Vt so that v(da) keeps the follower saturated at ff_hot
-* l=1 for flicker noise: at l=0.8 the copies' flicker raised the input noise by 20 uV.
+* l=1 for flicker and thermal noise, at the price of a slower local loop (about 3.7 deg at 20 MHz)
 xsa  sa  da  vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=4 ad=14.5 as=14.5 pd=55 ps=55
 * output copy at 1:0.5, the two sides add to gm = 1/R_E
 xma  oa  da  vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=2 ad=7.25 as=7.25 pd=27.5 ps=27.5
@@ -43,21 +42,17 @@ xre3 re2 sb  vss sky130_fd_pr__res_high_po w=2.85 l=0.61
 * input side b (inn)
 xpb  db  pg  qb  vdd sky130_fd_pr__pfet_01v8_lvt w=125 l=1 nf=10 ad=36.3 as=36.3 pd=133 ps=133
 xrsb qb  vdd vdd sky130_fd_pr__res_high_po w=1.41 l=3.66
-xfb  db  inn sb  sb  sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=24 ad=86.3 as=86.3 pd=320 ps=320
+xfb  db  inn sb  sb  sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=16 ad=57.5 as=57.5 pd=213 ps=213
 xsb  sb  db  vss vss sky130_fd_pr__nfet_01v8 w=50 l=1 nf=4 ad=14.5 as=14.5 pd=55 ps=55
 xmb  ob  db  vss vss sky130_fd_pr__nfet_01v8 w=25 l=1 nf=2 ad=7.25 as=7.25 pd=27.5 ps=27.5
 xob  pm  inn ob  ob  sky130_fd_pr__nfet_01v8_lvt w=150 l=0.35 nf=12 ad=43.5 as=43.5 pd=160 ps=160
 xstb pm  db  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * output mirror, cascoded
-* The mirror's gate sits at the cascode's drain, so vsg of xpm must cover vdsat of both. l=0.5
-* raises the mirror's vth by about 80 mV over l=0.35, which gives both 50 mV at ss_hot_lowrc for
-* 0.2 deg more lag. At ff_hot the lvt mirror's vth falls to about 0.2 V and no vcp keeps both
-* saturated (doc/notes/ota-mirror-cascode.md).
-* The cascodes run near weak inversion, for the least vdsat.
-xpc1 pm  vcp pd1 vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=56.3 as=56.3 pd=207 ps=207
-xpm1 pd1 pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=31.3 l=0.5 nf=5 ad=9.1 as=9.1 pd=35 ps=35
-xpm2 pd2 pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=31.3 l=0.5 nf=5 ad=9.1 as=9.1 pd=35 ps=35
-xpc2 out vcp pd2 vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=8 ad=56.3 as=56.3 pd=207 ps=207
+* l=0.35 keeps the mirror pole near 2 GHz, because half the signal passes it
+xpc1 pm  vcp pd1 vdd sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.5 nf=5 ad=18.1 as=18.1 pd=66 ps=66
+xpm1 pd1 pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.9 l=0.35 nf=5 ad=6.4 as=6.4 pd=25 ps=25
+xpm2 pd2 pm  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.9 l=0.35 nf=5 ad=6.4 as=6.4 pd=25 ps=25
+xpc2 out vcp pd2 vdd sky130_fd_pr__pfet_01v8_lvt w=62.5 l=0.5 nf=5 ad=18.1 as=18.1 pd=66 ps=66
 
 .ends ifp_ota

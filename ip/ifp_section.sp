@@ -36,11 +36,11 @@ xc2 y ybot vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
 * The nfet is gated by vbn, the gate voltage of an nfet_01v8 at about the shunts' current density, so
 * its half of R_z follows 1/gm of the shunts over process and temperature. The poly half follows
 * R_E, because after trim the lead is atan(R_z/R_E). Together they hold the gain after trim within
-* 1.3 dB over the corners, where the nfet alone spreads it over 2.1 dB. About 120 Ohm at tt,
-* about 45 Ohm of it the nfet. The poly half's length pays for the lag of the driven copy cascodes
-* and of the l=0.5 mirror in the OTA, and the fast corners' trim code sets how long it may be.
+* 1.3 dB over the corners, where the nfet alone spreads it over 2.1 dB. About 110 Ohm at tt,
+* about 45 Ohm of it the nfet. The poly half is long enough to pay for the lag of the driven copy
+* cascodes in the OTA, and longer would push the fast corners' trim code past 59.
 xrz zmid vbn vss vss sky130_fd_pr__nfet_01v8 w=297 l=0.5 nf=27 ad=86.1 as=86.1 pd=324 ps=324
-xrzp1 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=1.45
-xrzp2 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=1.45
+xrzp1 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=1.1
+xrzp2 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=1.1
 
 .ends ifp_section

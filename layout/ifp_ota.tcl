@@ -727,12 +727,10 @@ proc ifp_ota::draw {{path ""}} {
     set x_out_p [lindex [landing $out_p] 1]
     set y_jog [lindex $above_f 0]
 
-    # qa climbs from its strap to the inner head of the source resistor, which sits over xpa,
-    # centred if da's track leaves room, so that the vdd lines from xpa's ring sides pass either
-    # end of it
-    set qa_span [landing $qa_p]
-    set x_qa [expr {min([dict get $devices xpa x] + [dict get $resistor head], $x_da - $trunk_pitch)}]
-    set x_qa [grid [expr {min(max($x_qa, [lindex $qa_span 0]), [lindex $qa_span 1])}]]
+    # qa climbs from the outer part of its strap to the inner head of the source resistor, which
+    # sits as far out as the cell's edge allows
+    set x_qa [grid [expr {max([lindex [landing $qa_p] 0], \
+        $side_margin + [dict get $resistor half_length] + [dict get $resistor head])}]]
     set x_rs [expr {$x_qa - [dict get $resistor head]}]
     set trunks [dict create \
         da [list [list $x_da [expr {$y_stack_n - 0.2}] [expr {$y_da_p + 0.2}] \
