@@ -56,10 +56,12 @@ set ftone = "$&ftone"
 * runs 1.6 us.
 let ramp_points = @vdd[pwl]
 let tramp = ramp_points[2]
-let ttone = tramp + 14u
-let tstop = ttone + 1.6u
-alter @vtone[sin] = [ 0 10m $ftone $&ttone ]
+let tread = tramp + 14u
+let tstop = tread + 1.6u
+set tramp = "$&tramp"
+set tread = "$&tread"
 set tstop = "$&tstop"
+alter @vtone[sin] = [ 0 10m $ftone $tread ]
 tran 0.5n $tstop 0 2n uic
 
 * every measure starts at a value that none can take, so that one that fails is seen
@@ -74,21 +76,18 @@ let y2 = -1
 let vcm2 = -1
 let iend = 1
 
-let ramp_points = @vdd[pwl]
-let tramp = ramp_points[2]
-let tread = tramp + 14u
-let tfrom = tread - 0.5u
+let tfrom = $tread - 0.5u
 let error = abs(v(vout) - 0.9)
-meas tran tlast when error=0.03 cross=last from=0 to=$&tread
-meas tran vhold find v(vout) at=$&tread
-meas tran vend avg v(vout) from=$&tfrom to=$&tread
-meas tran x1 avg v(xdut.x1) from=$&tfrom to=$&tread
-meas tran y1 avg v(xdut.y1) from=$&tfrom to=$&tread
-meas tran vcm1 avg v(xdut.vcm1) from=$&tfrom to=$&tread
-meas tran x2 avg v(xdut.x2) from=$&tfrom to=$&tread
-meas tran y2 avg v(xdut.y2) from=$&tfrom to=$&tread
-meas tran vcm2 avg v(xdut.vcm2) from=$&tfrom to=$&tread
-meas tran iend avg vdd#branch from=$&tfrom to=$&tread
+meas tran tlast when error=0.03 cross=last from=0 to=$tread
+meas tran vhold find v(vout) at=$tread
+meas tran vend avg v(vout) from=$&tfrom to=$tread
+meas tran x1 avg v(xdut.x1) from=$&tfrom to=$tread
+meas tran y1 avg v(xdut.y1) from=$&tfrom to=$tread
+meas tran vcm1 avg v(xdut.vcm1) from=$&tfrom to=$tread
+meas tran x2 avg v(xdut.x2) from=$&tfrom to=$tread
+meas tran y2 avg v(xdut.y2) from=$&tfrom to=$tread
+meas tran vcm2 avg v(xdut.vcm2) from=$&tfrom to=$tread
+meas tran iend avg vdd#branch from=$&tfrom to=$tread
 let missing = (vhold lt 0) + (vend lt 0) + (x1 lt 0) + (y1 lt 0) + (vcm1 lt 0)
 let missing = missing + (x2 lt 0) + (y2 lt 0) + (vcm2 lt 0) + (iend gt 0)
 print missing
@@ -98,7 +97,7 @@ set missing = "$&missing"
 if missing = 0
   * settling is seen only up to the read time, so an output still outside 30 mV there is unsettled
   if (tlast ge 0) and (abs(vhold - 0.9) < 0.03)
-    let settle_us = 1e6*(tlast - tramp)
+    let settle_us = 1e6*(tlast - $tramp)
     if settle_us < 0
       let settle_us = 0
     end
@@ -124,7 +123,7 @@ else
 end
 
 * tone: the fundamental over whole periods after 1.2 us, against the reference's gain at its frequency
-let tfour = tread + 1.2u
+let tfour = $tread + 1.2u
 let tend = tfour + floor(0.4u*$ftone)/$ftone
 set tfour = "$&tfour"
 set tend = "$&tend"
