@@ -62,6 +62,9 @@ set tramp = "$&tramp"
 set tread = "$&tread"
 set tstop = "$&tstop"
 alter @vtone[sin] = [ 0 10m $ftone $tread ]
+* KLU for the transient only. Under KLU the operating point moves the AC peak at ff_hot from 26 to
+* 25.5 MHz, and the tone's figure by 0.7 dB with it.
+option klu
 tran 0.5n $tstop 0 2n uic
 
 * every measure starts at a value that none can take, so that one that fails is seen
