@@ -112,7 +112,7 @@ foreach section_code [list $code_a $code_b $code] {
 # Tones at the section's f0, 20 periods after 0.5 us, which is seven of its time constants Q/(pi f0)
 set tone_f0 [dict get $section($code) f0_hz]
 set tone_stop [expr {0.5e-6 + 20.0 / $tone_f0}]
-# KLU and a 0.2 ns step move no section figure by more than 0.03 dB
+# KLU for the tones only, as in the thd bench
 set control [code_lines $code]
 lappend control "save out" "option klu"
 foreach amplitude $amplitudes {

@@ -18,7 +18,7 @@ if {[catch {::response::centre [::trim_backend::sweep $corner_temp $code 5.0e6 4
 
 # Two tones, 10 periods analysed after 1 us of settling. A section settles with Q/(pi f0), about
 # 70 ns, but the buffers' level loops are slower: at ff_hot the 200 mVpp amplitude still grows
-# by 0.3 % between 1 and 1.5 us, so the settling stays at 1 us.
+# by 0.26 % between 1 and 1.5 us, so the settling stays at 1 us.
 # KLU is set here rather than in [spice], because the header's .option line selects Sparse and
 # the noise bench must keep it.
 set period [expr {1.0/$f0}]
@@ -27,7 +27,7 @@ set stop [expr {1.0e-6 + $periods*$period}]
 set control [list "save vout" "option klu"]
 foreach amplitude {0.05 0.1} name {tone100 tone200} {
     lappend control "alter @vsource\[sin\] = \[ 0.9 $amplitude $f0 \]"
-    lappend control "tran 0.2n $stop 0 0.2n"
+    lappend control "tran 0.3n $stop 0 0.3n"
     lappend control "wrdata [file join [pwd] $name.txt] v(vout)"
 }
 if {[catch {::trim_backend::simulate thd $corner_temp $code $control "DC 0.9 AC 1 SIN(0.9 0 $f0)"} message]} {
