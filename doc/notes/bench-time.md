@@ -23,10 +23,20 @@ The bench now analyses 10 periods instead of 20 after the same 1 us of settling,
 | tt | e4e74dd | 194 | -51.503 | -51.536 | -72.776 | 93.603 | -44.615 | -44.867 | -57.194 | 200.983 |
 | ff_hot | f888ec9 | 574 | -45.203 | -45.214 | -70.878 | 112.125 | -33.599 | -33.740 | -49.616 | 270.218 |
 | ff_hot | e4e74dd | 188 | -45.214 | -45.226 | -70.936 | 112.116 | -33.636 | -33.778 | -49.643 | 269.949 |
-| ss_cold | 62ac46b (CI) | 615 | -62.477 | -62.861 | -73.263 | 94.657 | -51.170 | -52.570 | -57.127 | 198.321 |
-| ss_cold | e4e74dd | 193 | -62.489 | -62.870 | -73.299 | 94.649 | -51.184 | -52.585 | -57.135 | 198.300 |
 
-The distortion figures are in dBc. The largest moves are hd3 at 100 mVpp and ff_hot, 0.058 dB, where HD3 lies 71 dB below the tone, and vout200 at ff_hot, 0.10 %. The ss_cold rows check a third corner against the last CI run (`signoff run` at 62ac46b, whose ip/ and benches/ are those of f888ec9, and whose tt and ff_hot figures are those of the f888ec9 runs to the last digit).
+The distortion figures are in dBc. The largest moves are hd3 at 100 mVpp and ff_hot, 0.058 dB, where HD3 lies 71 dB below the tone, and vout200 at ff_hot, 0.10 %.
+
+The other corners and two mismatch samples were checked against the last CI run (`signoff run` at 62ac46b, whose ip/ and benches/ are those of f888ec9, and whose tt and ff_hot figures are those of the f888ec9 runs to the last digit). ss_cold ran at e4e74dd and the others at cd2c7e5, which differs from it only by this note, with `signoff sim signoff/ifpass.toml thd --corner CORNER --samples 0` and, for the samples, `--corner tt --samples 2 -j 1`.
+
+| Run | Seconds in CI, 8 at once | Seconds | Largest move in dB | vout, vout200 |
+|---|---|---|---|---|
+| ss_cold | 615 | 193 | hd3 -0.036 | -0.008 %, -0.011 % |
+| ss_hot | 731 | 169 | hd3 -0.030 | -0.011 %, -0.036 % |
+| ss_hot_lowrc | 724 | 160 | hd3 200 -0.020 | -0.012 %, -0.046 % |
+| tt sample 1 | 659 | 280 | hd3 200 -0.018 | -0.011 %, -0.022 % |
+| tt sample 2 | 621 | 297 | hd3 -0.018 | -0.010 %, -0.022 % |
+
+The two samples ran beside other runs of ours, up to three at once, and took longer than the corners. The ss_cold run read thd -62.489, hd2 -62.870, hd3 -73.299 and thd200 -51.184 dBc against -62.477, -62.861, -73.263 and -51.170 in CI.
 
 ### Levers
 The settling and the number of periods were judged on the waveforms of the f888ec9 runs, read again over shorter windows by the reader's method. The output does not settle with the sections' 70 ns, because the buffers' level loops and the vcm filters are slower. At ff_hot the 200 mVpp amplitude over one period is 269.7 mVpp at 1.07 us, 270.4 mVpp at 1.58 us and 270.4 mVpp at 1.98 us.
@@ -81,4 +91,4 @@ Every figure is the same to the printed digits, and tone_err_db differs in the s
 KLU for the transient of benches/tran.sp gave the same figures to every printed digit at tt and ff_hot, but no clear gain: four Sparse runs of the tt deck took 40 to 53 s and four KLU runs 34 to 63 s. The deck was left as it was.
 
 ## What was not run
-The thd bench was run at tt, ff_hot and ss_cold, the model and startup benches at tt and ff_hot, all with no mismatch sample. Neither the faults nor a whole `signoff run` were run. ota_stab and the trim bench were not touched. From the ratios above (thd 0.35, model 0.51, startup 0.83 from the paired runs) the spec stage should need about 3500 core-seconds for thd, 360 for model and 440 for startup, so about 7500 in all with tran, trim and ota_stab as they were. The startup_device_off and model_trim_bits faults rerun the startup and model benches at every corner, so the faults' time drops as well.
+The thd bench was run at every corner and at tt samples 1 and 2, the model and startup benches at tt and ff_hot only. Neither the faults nor a whole `signoff run` were run. ota_stab and the trim bench were not touched. From the ratios above (thd 0.35, model 0.51, startup 0.83 from the paired runs) the spec stage should need about 3500 core-seconds for thd, 360 for model and 440 for startup, so about 7500 in all with tran, trim and ota_stab as they were. The startup_device_off and model_trim_bits faults rerun the startup and model benches at every corner, so the faults' time drops as well.
