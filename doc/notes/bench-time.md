@@ -3,7 +3,7 @@
 CI runs `signoff run signoff/ifpass.toml` on 8 cores and must finish within 30 minutes. It took 36 to 40, and almost all of that was the spec stage, which is bound by core-seconds. The thd bench alone took about 9900 of them (15 runs of 615 to 730 s). We cut the time of the thd, model and startup benches without changing what a row measures or how it is judged. The tran bench is left as it was.
 
 ## How the figures were taken
-Every bench was run alone at tt and ff_hot, before and after its change:
+Each bench was run at tt and ff_hot, one corner a run, before and after its change:
 
 ```
 signoff sim signoff/ifpass.toml BENCH --corner CORNER --samples 0 --out build/NAME
