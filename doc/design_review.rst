@@ -7,8 +7,8 @@ the test or run that covers it. Figures quoted as measured come from
 ``signoff run signoff/ifpass.toml`` with the drawn section extracted (five corners, ten mismatch
 samples at tt) unless a row names another run. Findings R1 to R10 are from the first review, C1 to
 C4 from the second, L1 to L10 from the review of the first landing, D1 to D9 from the review of
-the revised plan, S1 to S7 from the review of the second landing and E1 to E5 from the review of
-the third plan. Rows S1 to E5 quote ``signoff run signoff/ifpass.toml`` in ``.ci/run`` on a fresh
+the revised plan, S1 to S7 from the review of the second landing, E1 to E5 from the review of
+the third plan and G1 to G5 from the review of the fourth landing. Rows S1 to E5 quote ``signoff run signoff/ifpass.toml`` in ``.ci/run`` on a fresh
 clone of commit 62ac46b, except where a row names another run.
 
 .. list-table::
@@ -354,3 +354,52 @@ clone of commit 62ac46b, except where a row names another run.
      - serious
      - Belongs to the drawing of the whole macro.
      - tran under the planted faults; vcm_decoupling; the powerdown fault. Open.
+   * - G1
+     - A trimmed part's f0 moves with the supply, and no row saw it: at tt a part trimmed at 1.8 V
+       reads -1.1 % at 1.62 V.
+     - serious
+     - The trim runs at 1.8 V and 27 C, which the datasheet states with f0 against vdd. The supply
+       alone moves f0 by -0.84 to -0.91 % at 1.62 V, a quarter of it the PMOS sources' current and
+       the rest the PMOS mirror; saturating the mirror's cascodes, longer devices where a vds follows
+       vdd and more loop gain in the follower did not bring it to 0.3 % (doc/notes/f0-supply.md).
+     - Own row f0_supply in the trim bench (trim at 1.8 V and 27 C, read at 1.62 and 1.98 V at every
+       corner's process and passives). Missed: -1.23 % at tt and -1.52 % at ss_hot (trim bench at
+       d25ddc3); in signoff/pending. Open.
+   * - G2
+     - The mirror's cascodes are in triode and no row judged them.
+     - serious
+     - ota_op now judges every saturated device, the mirror and both cascodes included, over the
+       input range with the output swinging 50 mV either side of vcm. A vsg multiplier around a
+       replica of the mirror device with wide cascodes and an l=0.5 mirror kept them 57 mV past
+       Vdsat at the slow corners, but not at ff and 85 C (-48 mV), where no vcp can with an lvt
+       mirror. It also removed the output conductance that had held Q down at ss_hot, and the gain
+       after trim then spread 2.6 to 3.2 dB, so no R_z met the gain and noise rows together. The
+       attempt was not kept (doc/notes/ota-mirror-cascode.md).
+     - ota_headroom, missed: xpc1 -335 mV at ff_hot, -96 to -155 mV at tt, ss_hot and ss_hot_lowrc;
+       in signoff/pending with three recorded attempts. Open.
+   * - G3
+     - The shunts keep 31 mV past Vdsat at ss_hot_lowrc.
+     - serious
+     - The degenerated PMOS sources gave back 15 mV. Followers at w=300 gave the shunts 70.9 mV at
+       ss_hot_lowrc within the mirror attempt, and shunts at l=0.8 gave 73 mV but raised the noise
+       by about 20 uV; neither is kept, because the first adds 0.3 deg of lag to the gain after
+       trim of G2 and the second costs the noise row.
+     - ota_headroom: the shunt keeps 46.5 mV at ss_hot_lowrc (ota_op at f888ec9). Open with G2.
+   * - G4
+     - The startup bench could not see the sections.
+     - serious
+     - The bench judges x1, y1, x2 and y2 against vcm, the supply current against the operating
+       point, the output level and a small tone's gain, with a planted fault that leaves out the
+       copy cascodes' start-up devices (doc/notes/startup-bench.md).
+     - startup_level, startup_current, startup_tone and startup_out_level at the five corners and
+       the three crossings, and with 100 us ramps at ss_cold and ff_hot; fault startup_device_off
+       fails startup_level. Closed.
+   * - G5
+     - The function row was not yet shown out of reach.
+     - serious
+     - One combined attempt: shunts and copies at l=0.5, an all-triode R_z, the scaled gyrator and
+       the degenerated PMOS sources. It came to -4.16 to +1.19 dB on the schematic at the cost of
+       the noise row (292.5 uV); with noise met the best was +5.97 dB at ff_hot
+       (doc/notes/filter-excess-phase.md, attempt 5).
+     - function, missed: +10.68 dB at ff_hot; in signoff/pending as out of reach after three
+       recorded attempts. Open.

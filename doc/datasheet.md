@@ -145,7 +145,7 @@ f0 of a trimmed part against vdd, from `signoff sim signoff/ifpass.toml trim --c
 
 f0 rises with the supply. On the present OTA, going from 1.8 to 1.62 V lowers f0 by 0.84 to 0.91 %, and going to 1.98 V raises it by 0.43 to 0.47 %. The trim's own residual at 1.8 V takes up to about 0.7 % of the 1 %, which leaves the supply about 0.3 % either way, so the row is missed at 1.62 V at tt and ss_hot. At ss_hot and ff_hot the trim at 1.8 V picks a code one away from the corner's own (8 against 7 at ss_hot, 55 against 56 at ff_hot).
 
-The second trim and its sweeps cost 15 more ngspice runs at a corner that does not run at 1.8 V, and two more dense sweeps at tt. On the shared machine of these runs the bench took 30 runs in 289 s at ss_hot and 15 runs in 126 s at tt, against 15 runs in 136 s and 13 runs in 114 s at commit f888ec9 before the supply figures were added. The other corners and the mismatch samples were not run for this table.
+The cause and three attempts at it are in doc/notes/f0-supply.md, and the row stands in signoff/pending.
 
 ### Tester interface
 

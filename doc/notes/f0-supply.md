@@ -8,16 +8,16 @@ The production trim runs once, at 1.8 V and 27 C. The trim bench now trims there
 | before the mirror work (d25ddc3) | tt | -1.23 / +0.03 | -0.84 / +0.43 |
 | before the mirror work (d25ddc3) | ss_hot | -1.52 / -0.25 | -0.85 / +0.44 |
 | before the mirror work (d25ddc3) | ff_hot | -0.81 / +0.56 | -0.91 / +0.47 |
-| mirror cascodes saturated (cd9cab3 with the trim bench of db96f03) | tt | -1.31 / +0.04 | -0.84 / +0.53 |
+| mirror attempt, not kept (cd9cab3 with the trim bench of db96f03) | tt | -1.31 / +0.04 | -0.84 / +0.53 |
 
 The figures come from `signoff sim signoff/ifpass.toml trim --corner C --samples 0` on the extracted section.
 
 ## Cause
-f0 follows gm of the OTAs. A small deck drove one schematic OTA at tt with its output held at vcm and read |i(out)| R_E at 1 kHz and 15 MHz at 1.62, 1.8 and 1.98 V. The two frequencies agree within 0.05 %, so the effect is at DC, and gm R_E falls by 0.75 % from 1.8 to 1.62 V. Replacing parts of the OTA by ideal ones splits it up:
+f0 follows gm of the OTAs. A small deck drove one schematic OTA at tt with its output held at vcm and read |i(out)| R_E at 1 kHz and 15 MHz at 1.62, 1.8 and 1.98 V. The two frequencies agree within 0.05 %, so the effect is at DC, and gm R_E falls by 0.75 % from 1.8 to 1.62 V. The deck ran on the OTA of the mirror attempt (doc/notes/ota-mirror-cascode.md); the present OTA of f888ec9 gave 0.956, 0.963 and 0.967 at 15 MHz in the same deck without signoff's start-up file, the same -0.73 %. Replacing parts of the attempt's OTA by ideal ones splits it up:
 
 | OTA | gm R_E at 1.62 / 1.8 / 1.98 V | change at 1.62 V |
 |---|---|---|
-| as drawn (cd9cab3) | 0.9553 / 0.9625 / 0.9671 | -0.75 % |
+| the mirror attempt's OTA (cd9cab3) | 0.9553 / 0.9625 / 0.9671 | -0.75 % |
 | PMOS sources replaced by ideal 301.6 uA sources | 0.9629 / 0.9676 / 0.9713 | -0.49 % |
 | and the mirror by an ideal current copy, xob's drain at 1.1 V | 0.9671 / 0.9671 / 0.9671 | 0 |
 | and the copy's drain at vdd - 0.7 V instead | 0.9667 / 0.9671 / 0.9674 | -0.04 % |
@@ -25,7 +25,7 @@ f0 follows gm of the OTAs. A small deck drove one schematic OTA at tt with its o
 The PMOS sources' current moves 2.7 % between 1.62 and 1.8 V (293.5 against 301.6 uA at tt), because their vsd follows vdd and their degeneration raises the output resistance only about fourfold. That takes a quarter of the effect. The PMOS mirror takes the rest, and the figure does not depend on whether its cascodes are saturated: the old mirror, with xpc1 in triode, moved the same 0.73 %.
 
 ## Attempts
-1. The mirror's cascodes saturated, with vcp from a replica of the mirror (doc/notes/ota-mirror-cascode.md). The supply's share stayed at -0.84 %.
+1. The mirror's cascodes saturated, with vcp from a replica of the mirror (doc/notes/ota-mirror-cascode.md, not kept for the gain after trim). The supply's share stayed at -0.84 % at tt.
 2. Longer devices where a vds follows vdd, each in the small deck with ideal PMOS sources: the mirror's cascodes at l=0.7 (w=400) moved the figure from -0.49 to -0.42 %, the copy cascodes at l=0.5 (w=214) and the copies and shunts at l=2 left it at -0.49 %.
 3. More loop gain in the flipped-voltage follower, each in the small deck on the drawn OTA's schematic: the PMOS sources at l=2 (w=250), the followers at l=0.7 (w=420) and the shunts and copies at 1.5 times their width. All three left gm R_E's change at 1.62 V between -0.6 and -0.73 % (read at 15 MHz to three places).
 
