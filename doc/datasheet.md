@@ -45,7 +45,7 @@ The OTAs lag 4 to 6 degrees at 20 MHz, which would raise each section's gain by 
 
 ## Performance
 
-Every figure below comes from one run, `signoff run signoff/ifpass.toml` in `.ci/run` on a fresh clone of commit 62ac46b, which left its table in build/signoff/ifpass/spec/table.md and values.csv (23 of 25 rows met, SIGNOFF OPEN with the two missed rows in signoff/pending). The transistor rows simulate the drawn section's extracted netlist (capacitance only) with the buffers and the bias block from their schematics; signoff's own table says "on the schematic" beside every row because of those schematic blocks. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, R and C high), ss_hot (ss, 1.62 V, 85 C, R and C high), ff_hot (ff, 1.98 V, 85 C, R and C low) and ss_hot_lowrc (ss, 1.62 V, 85 C, R and C low). Mismatch is ten fixed-seed samples at tt.
+Every figure below comes from one run, `signoff run signoff/ifpass.toml` in `.ci/run` on a fresh clone of commit 9fd821a, which left its table in build/signoff/ifpass/spec/table.md and values.csv (23 of 26 rows met, SIGNOFF OPEN with the three missed rows in signoff/pending). The circuit is that of 62ac46b, whose run the plots below come from. The transistor rows simulate the drawn section's extracted netlist (capacitance only) with the buffers and the bias block from their schematics; signoff's own table says "on the schematic" beside every row because of those schematic blocks. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, R and C high), ss_hot (ss, 1.62 V, 85 C, R and C high), ff_hot (ff, 1.98 V, 85 C, R and C low) and ss_hot_lowrc (ss, 1.62 V, 85 C, R and C low). Mismatch is ten fixed-seed samples at tt.
 
 | Figure | Limit | tt | Worst of the five corners | Mismatch, worst | Netlist |
 |---|---|---|---|---|---|
@@ -67,7 +67,8 @@ Every figure below comes from one run, `signoff run signoff/ifpass.toml` in `.ci
 | supply current after start-up, against the operating point | within ±5 % | -0.89 % | -2.33 % (ss_cold) | | extracted |
 | small tone after start-up, against the AC gain | within ±1 dB | -0.02 dB | -0.49 dB (ff_hot) | | extracted |
 | output level after start-up | within ±30 mV | 0.2 mV | 2.8 mV (ss_cold) | | extracted |
-| OTA headroom past Vdsat, 100 mVpp | at least 50 mV | 76.0 mV | 46.5 mV (ss_hot_lowrc, missed) | | schematic OTA |
+| OTA headroom past Vdsat, 100 mVpp in, 100 mVpp out, mirror and cascodes included | at least 50 mV | -95.6 mV (xpc1) | -335.3 mV (xpc1 at ff_hot, missed) | | schematic OTA |
+| f0 of a part trimmed at 1.8 V and 27 C, at 1.62 and 1.98 V | within ±1 % | -1.23 %, +0.03 % | -1.52 % (ss_cold, ss_hot, missed) | | extracted |
 | model f0 against the transistors | within ±1 % | +0.02 % | -0.21 % (ss_hot) | | model and extracted |
 | THD, 200 mVpp at f0 (stretch) | at most -46 dBc | -44.6 dBc | -33.6 dBc (ff_hot) | | extracted |
 | rejection at 10.0 MHz after trim (stretch) | at least 30 dB | 32.6 dB | 31.9 dB (ss_hot_lowrc) | | extracted |
@@ -227,7 +228,8 @@ The section (two OTAs, R1, R_z and both banks) is drawn in Magic from the kit's 
 ## Limitations
 
 - Before trim, the gain at the filter's own f0 reaches +10.68 dB at ff_hot and +9.24 dB at ss_hot_lowrc, and -3.35 dB at ss_cold, where the untrimmed f0 is near 25 MHz and the OTAs' lag at that frequency is no longer cancelled by R_z (doc/notes/filter-excess-phase.md). After trim the gain is within -0.95 to +0.73 dB at every corner. The same miss stands at the crossed corner ff with low R and C at 85 C and 1.62 V, +8.31 dB (runs/crossings.md).
-- The OTA's shunt keeps 46.5 mV past Vdsat at ss_hot_lowrc over a 100 mVpp input, against the 50 mV that the project's own headroom row asks for.
+- The OTA's output mirror has its input cascode xpc1 in triode at tt, ss_hot, ss_hot_lowrc and ff_hot (-95.6 to -335.3 mV past Vdsat), and the shunt keeps 46.5 mV at ss_hot_lowrc, against the 50 mV that the project's own headroom row asks for. A bias that saturates the cascodes spread the gain after trim too far for the gain and noise rows (doc/notes/ota-mirror-cascode.md).
+- A part trimmed at 1.8 V reads -1.23 % at 1.62 V at tt and -1.52 % at the slow corners, because the supply alone moves f0 by -0.84 to -0.91 % (doc/notes/f0-supply.md).
 - The flicker part of the noise is 93.8 µV at tt, and the OTA's HD2 at 50 mV peak is -48.5 dBc at ff_hot and ss_hot_lowrc, against design targets of 80 µV and -50 dBc.
 - The stretch row for THD at 200 mVpp is missed, at -33.6 dBc at ff_hot against -46 dBc.
 - The buffers and the bias block are simulated from their schematics; only the section is drawn.
