@@ -91,8 +91,8 @@ proc ::trim_backend::supply {} {
     return [lindex [HeaderLines $header] 1]
 }
 
-# Lines of a header and its supply. Exactly one line must set vdd, and alone, because the decks
-# take their supply, trim levels included, from that parameter.
+# Lines of a header, its supply and the index of the line that sets it. Exactly one line must set
+# vdd, and alone, because the decks take their supply, trim levels included, from that parameter.
 proc ::trim_backend::HeaderLines {path} {
     if {[catch {open $path} channel]} {
         error "cannot read the header $path: $channel"
@@ -101,7 +101,9 @@ proc ::trim_backend::HeaderLines {path} {
     close $channel
 
     set found {}
+    set index -1
     foreach line $lines {
+        incr index
         if {![regexp -nocase {^\s*\.param\s.*\yvdd\s*=} $line]} {
             continue
         }
@@ -109,12 +111,12 @@ proc ::trim_backend::HeaderLines {path} {
                 || ![string is double -strict $value] || !($value > 0.0 && $value < Inf)} {
             error "header $path: cannot read a supply from \"[string trim $line]\""
         }
-        lappend found $value
+        lappend found $value $index
     }
-    if {[llength $found] != 1} {
-        error "header $path holds [llength $found] .param vdd= lines, not one"
+    if {[llength $found] != 2} {
+        error "header $path holds [expr {[llength $found] / 2}] .param vdd= lines, not one"
     }
-    return [list $lines [lindex $found 0]]
+    return [list $lines {*}$found]
 }
 
 # Supply as written in names and cache keys: empty is the corner's own
@@ -137,7 +139,8 @@ proc ::trim_backend::HeaderAt {temp {vdd {}}} {
     if {[file exists $path]} {
         return $path
     }
-    set lines [lindex [HeaderLines $header] 0]
+    lassign [HeaderLines $header] lines - vdd_line
+    lset lines $vdd_line ".param vdd=$vdd"
 
     set found 0
     set output {}
@@ -145,8 +148,6 @@ proc ::trim_backend::HeaderAt {temp {vdd {}}} {
         if {[regexp -nocase {^\s*\.temp\s} $line]} {
             set line ".temp $temp"
             set found 1
-        } elseif {[regexp -nocase {^\s*\.param\s} $line] && [regexp -nocase {\yvdd\s*=} $line]} {
-            set line ".param vdd=$vdd"
         }
         lappend output $line
     }
