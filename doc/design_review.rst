@@ -375,8 +375,8 @@ clone of commit 62ac46b, except where a row names another run.
        mirror. It also removed the output conductance that had held Q down at ss_hot, and the gain
        after trim then spread 2.6 to 3.2 dB, so no R_z met the gain and noise rows together. The
        attempt was not kept (doc/notes/ota-mirror-cascode.md).
-     - ota_headroom, missed: xpc1 -335 mV at ff_hot, -96 to -155 mV at tt, ss_hot and ss_hot_lowrc;
-       in signoff/pending with three recorded attempts. Open.
+     - ota_headroom, missed: xpc1 -335 mV at ff_hot, -96 to -155 mV at tt, ss_hot and ss_hot_lowrc
+       (signoff run at 9fd821a); in signoff/pending with three recorded attempts. Open.
    * - G3
      - The shunts keep 31 mV past Vdsat at ss_hot_lowrc.
      - serious
