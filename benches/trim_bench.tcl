@@ -31,7 +31,8 @@ puts stderr [format "trim bench: guard band %.3f %% on %d readings a frequency, 
     [dict get $result guard_pct] [dict get $result readings] [file tail $record]]
 
 # One dense sweep at the trimmed code for each temperature: 27 C for f0 after trim, -20 and
-# 85 C for the drift, and the corner's own for the response. The 10 kHz grid holds 10.0 MHz exactly.
+# 85 C for the drift, each for its gain and bandwidth, and the corner's own for the rejection.
+# The 10 kHz grid holds 10.0 MHz exactly.
 set temps {}
 foreach temp [list 27 -20 85 $corner_temp] {
     dict set temps [expr {double($temp)}] $temp
@@ -77,8 +78,15 @@ puts stderr "trim bench: $::trim_backend::runs ngspice runs"
 puts "code = $code"
 puts [format "f0_err_pct = %.4f" [expr {100.0 * ($f0_trim / 20.0e6 - 1.0)}]]
 puts [format "f0_est_pct = %.4f" [expr {100.0 * ($f0_estimate / 20.0e6 - 1.0)}]]
-puts [format "bw_mhz = %.4f" [expr {[dict get $corner_response bw_hz] / 1e6}]]
-puts [format "gain_db = %.4f" [dict get $corner_response gain_db]]
+
+# The gain and bandwidth rows judge every swept temperature, because the gain after trim rises
+# with temperature and a corner's own temperature alone would hide it.
+dict for {key temp} $temps {
+    puts stderr [format "trim bench: at %s C gain %.4f dB, bandwidth %.4f MHz" $temp\
+        [dict get $response($key) gain_db] [expr {[dict get $response($key) bw_hz] / 1e6}]]
+    puts [format "bw_mhz = %.4f" [expr {[dict get $response($key) bw_hz] / 1e6}]]
+    puts [format "gain_db = %.4f" [dict get $response($key) gain_db]]
+}
 puts [format "rej10_db = %.3f" [dict get $corner_response rejection_db]]
 foreach key {-20.0 85.0} {
     puts [format "drift_pct = %.4f" [expr {100.0 * ([dict get $response($key) f0_hz] / $f0_trim - 1.0)}]]
