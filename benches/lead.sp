@@ -10,13 +10,12 @@ rref refsrc vref 1k
 iref vdd iref 10u
 xbias vdd 0 iref vref vcm1 vcm2 vbn vbp vcn vcp ifp_bias
 
-* The devices of xrz, xrzp1 and xrzp2 in ip/ifp_section.sp and of R_E (xre1 to xre3) in
-* ip/ifp_ota.sp, each driven by 10 mV from a source that reads its current. The triode sits at
-* vds = 0 in the filter.
+* The devices of xrz and xrzd in ip/ifp_section.sp and of R_E (xre1 to xre3) in ip/ifp_ota.sp,
+* each driven by 10 mV from a source that reads its current. The triode sits at vds = 0 in the
+* filter.
 vz zin 0 0
-xrzp1 zin zmid 0 sky130_fd_pr__res_high_po w=5.73 l=1.1
-xrzp2 zin zmid 0 sky130_fd_pr__res_high_po w=5.73 l=1.1
-xrz zmid vbn 0 0 sky130_fd_pr__nfet_01v8 w=297 l=0.5 nf=27 ad=86.1 as=86.1 pd=324 ps=324
+xrzd zin zmid 0 sky130_fd_pr__res_generic_pd w=6.4 l=2.1
+xrz zmid vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w=154 l=0.5 nf=14 ad=44.7 as=44.7 pd=168 ps=168
 vre rein 0 0
 xre1 rein re1 0 sky130_fd_pr__res_high_po w=2.85 l=0.61
 xre2 re1 re2 0 sky130_fd_pr__res_high_po w=2.85 l=0.61

@@ -32,15 +32,14 @@ xota2 vdd vss vcm y x vbn vcn vcp ifp_ota
 * bank at y, returned through the lead R_z
 xc2 y ybot vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
 
-* R_z is a triode nfet_01v8 in series with two res_high_po in parallel, from the bank's return to vss.
-* The nfet is gated by vbn, the gate voltage of an nfet_01v8 at about the shunts' current density, so
-* its half of R_z follows 1/gm of the shunts over process and temperature. The poly half follows
-* R_E, because after trim the lead is atan(R_z/R_E). Together they hold the gain after trim within
-* 1.3 dB over the corners, where the nfet alone spreads it over 2.1 dB. About 110 Ohm at tt,
-* about 45 Ohm of it the nfet. The poly half is long enough to pay for the lag of the driven copy
-* cascodes in the OTA, and longer would push the fast corners' trim code past 59.
-xrz zmid vbn vss vss sky130_fd_pr__nfet_01v8 w=297 l=0.5 nf=27 ad=86.1 as=86.1 pd=324 ps=324
-xrzp1 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=1.1
-xrzp2 ybot zmid vss sky130_fd_pr__res_high_po w=5.73 l=1.1
+* R_z is a triode nfet_01v8_lvt in series with a p+ diffusion resistor, from the bank's return to vss.
+* The OTAs' lag at 20 MHz grows by about 40 % from -20 to 85 C, and after trim the lead is
+* atan(R_z/R_E), so R_z must rise with temperature that much faster than R_E. The lvt triode on vbn
+* rises 43 % and the diffusion 14 %, where a regular triode rises 29 % and R_E's poly 3 %. The
+* diffusion also follows R_E over the resistor corners, a little more than R_E itself, which makes
+* up for the triode that does not. About 111 Ohm at tt, 46 Ohm of it the triode.
+xrz zmid vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=154 l=0.5 nf=14 ad=44.7 as=44.7 pd=168 ps=168
+* Its n-well is tied to vss, the DC level of both its ends, so that no junction leaks into R_z.
+xrzd ybot zmid vss sky130_fd_pr__res_generic_pd w=6.4 l=2.1
 
 .ends ifp_section

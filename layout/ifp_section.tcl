@@ -28,6 +28,22 @@ proc section::device {file name} {
     error "no $name in ip/$file"
 }
 
+# The kit device that an instance of the schematic names
+proc section::model {file name} {
+    variable root
+    set fh [open [file join $root ip $file]]
+    set text [read $fh]
+    close $fh
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] $name]} {
+            set found [lsearch -inline -glob $words sky130_fd_pr__*]
+            if {$found ne ""} { return $found }
+        }
+    }
+    error "no kit device for $name in ip/$file"
+}
+
 proc section::iota1 {n} {
     set result {}
     for {set k 1} {$k <= $n} {incr k} { lappend result $k }
@@ -421,9 +437,10 @@ namespace eval section {
     set rz [device ifp_section.sp xrz]
     set rz_nf [dict get $rz nf]
     set rz_params [list w [expr {double([dict get $rz w]) / $rz_nf}] l [dict get $rz l] nf $rz_nf viagl 100]
-    set rz_def [cell_for sky130_fd_pr__nfet_01v8 $rz_params]
-    set rzp [device ifp_section.sp xrzp1]
-    set rzp_def [cell_for [resistor_device [dict get $rzp w]] [concat [list l [dict get $rzp l]] $ring_metal]]
+    set rz_model [model ifp_section.sp xrz]
+    set rz_def [cell_for $rz_model $rz_params]
+    set rzd [device ifp_section.sp xrzd]
+    set rzd_def [cell_for [model ifp_section.sp xrzd] [concat [list w [dict get $rzd w] l [dict get $rzd l]] $ring_metal]]
 
     # the OTA's transistors come from layout/ifp_ota.tcl as the cell ifp_ota_core
     set ota_script [file join $root layout ifp_ota.tcl]
@@ -453,10 +470,10 @@ namespace eval section {
         dict set line_y $net [expr {$switch_y + $switch_h + 1.2 + $n * $line_pitch}]
     }
 
-    # R_z and its poly half stand under fixed part b, above the ybot line, so the array rises
+    # R_z's triode and diffusion stand under fixed part b, above the ybot line, so the array rises
     # when the fixed part's stack would leave them too little room
     set stack_h [expr {$fixed_count * ($fixed_h + 1.2) - 1.2}]
-    set rz_room [expr {[lindex [size $rz_def] 1] + [lindex [size $rzp_def] 1] + 6.2}]
+    set rz_room [expr {[lindex [size $rz_def] 1] + [lindex [size $rzd_def] 1] + 6.2}]
     set ay [expr {max([dict get $line_y b5] + 1.4, $ybot_line + 1.2 + $rz_room + $stack_h - $array_h)}]
 
     # widths, from the left: vss line, fixed part a, array, fixed part b, ybot and vss lines
@@ -708,7 +725,7 @@ namespace eval section {
     lassign [size $rz_def] rz_w rz_h
     set rz_x [expr {$ybot_x - 1.5 - $rz_w}]
     set rz_y [expr {$fixed_bottom - 2.0 - $rz_h}]
-    set m [mos sky130_fd_pr__nfet_01v8 rz $rz_params $rz_x $rz_y h]
+    set m [mos $rz_model rz $rz_params $rz_x $rz_y h]
     lassign [dict get $m drain] dx1 dy1 dx2 dy2
     lassign [dict get $m source] sx1 sy1 sx2 sy2
     rect metal2 $sx2 $sy1 [expr {$vss_right + 0.2}] $sy2
@@ -723,29 +740,32 @@ namespace eval section {
     rect metal2 [expr {$gx - 0.9}] [expr {$vbn_y - 0.3}] [expr {$vss_right + 1.0}] [expr {$vbn_y + 0.3}]
     label_port vbn m2 $vss_right [expr {$vbn_y - 0.3}] [expr {$vss_right + 1.0}] [expr {$vbn_y + 0.3}]
 
-    # poly half of R_z under the vbn line: two res_high_po side by side, upper ends up to the
-    # nfet's drain in met3, lower ends across to the ybot line in met2, rings to vss in met1
-    lassign [size $rzp_def] p_w p_h
+    # diffusion half of R_z under the vbn line, in its own n-well: upper end up to the nfet's drain
+    # in met3, lower end across to the ybot line in met2, ring to vss in met1
+    lassign [size $rzd_def] p_w p_h
     set p_y [expr {$vbn_y - 1.5 - $p_h}]
-    foreach name {rzp1 rzp2} n {0 1} {
-        set px [expr {$rz_x + $rz_w - ($n + 1) * $p_w - $n * 1.0}]
-        set where [place $rzp_def $name $px $p_y]
-        lassign [lsort -real -index 1 [layer_shapes $rzp_def $where xpolycontact]] low high
-        lassign $high ex1 ey1 ex2 ey2
-        set ex [expr {($ex1 + $ex2) / 2.0}]
+    set where [place $rzd_def rzd [expr {$rz_x + $rz_w - $p_w}] $p_y]
+    lassign [lsort -real -index 1 [layer_shapes $rzd_def $where pdiffc]] low high
+    foreach end [list $low $high] {
+        lassign $end ex1 ey1 ex2 ey2
         set ey [expr {($ey1 + $ey2) / 2.0}]
-        wide_stack $ex $ey m1 m3 1.2
-        rect metal3 [expr {$ex - 0.6}] $ey [expr {$ex + 0.6}] [expr {($dy1 + $dy2) / 2.0}]
-        wide_stack $ex [expr {($dy1 + $dy2) / 2.0}] m2 m3 [expr {$dy2 - $dy1 - 0.1}]
-        lassign $low ex1 ey1 ex2 ey2
-        set ex [expr {($ex1 + $ex2) / 2.0}]
-        set ey [expr {($ey1 + $ey2) / 2.0}]
-        wide_stack $ex $ey m1 m2 1.2
-        rect metal2 $ex [expr {$ey - 0.6}] [expr {$ybot_x + 0.2}] [expr {$ey + 0.6}]
-        if {$n == 0} { wide_stack $ybot_x $ey m2 m3 1.1 }
-        lassign [lindex [lsort -real -index 1 [layer_shapes $rzp_def $where psubdiffcont]] 0] cx1 cy1 cx2 cy2
-        rect metal1 [expr {$cx1 - 0.06}] [expr {$cy1 - 0.03}] [expr {$vss_right + 0.15}] [expr {$cy2 + 0.03}]
+        rect metal1 $ex1 [expr {$ey - 0.2}] $ex2 [expr {$ey + 0.2}]
+        rect via1 [expr {$ex1 + 0.1}] [expr {$ey - 0.13}] [expr {$ex2 - 0.1}] [expr {$ey + 0.13}]
+        rect metal2 $ex1 [expr {$ey - 0.3}] $ex2 [expr {$ey + 0.3}]
     }
+    lassign $high ex1 ey1 ex2 ey2
+    set ex [expr {($ex1 + $ex2) / 2.0}]
+    set ey [expr {($ey1 + $ey2) / 2.0}]
+    wide_stack $ex $ey m2 m3 0.4
+    rect metal3 [expr {$ex - 0.6}] $ey [expr {$ex + 0.6}] [expr {($dy1 + $dy2) / 2.0}]
+    wide_stack $ex [expr {($dy1 + $dy2) / 2.0}] m2 m3 [expr {$dy2 - $dy1 - 0.1}]
+    lassign $low ex1 ey1 ex2 ey2
+    set ey [expr {($ey1 + $ey2) / 2.0}]
+    rect metal2 $ex1 [expr {$ey - 0.6}] [expr {$ybot_x + 0.2}] [expr {$ey + 0.6}]
+    wide_stack $ybot_x $ey m2 m3 1.1
+    lassign [lindex [layer_shapes $rzd_def $where nsubdiffcont] end] cx1 cy1 cx2 cy2
+    set cy [expr {($cy1 + $cy2) / 2.0}]
+    rect metal1 [expr {$cx1 - 0.06}] [expr {$cy - 0.2}] [expr {$vss_right + 0.15}] [expr {$cy + 0.2}]
 
     # OTAs side by side under the array's middle
     set ota_x [dict create ota1 [expr {$middle_x - 1.0 - $ota_w}] ota2 [expr {$middle_x + 1.0}]]
