@@ -8,7 +8,7 @@ the test or run that covers it. Figures quoted as measured come from
 samples at tt) unless a row names another run. Findings R1 to R10 are from the first review, C1 to
 C4 from the second, L1 to L10 from the review of the first landing, D1 to D9 from the review of
 the revised plan, S1 to S7 from the review of the second landing, E1 to E5 from the review of
-the third plan and G1 to G5 from the review of the fourth landing. Rows S1 to E5 quote ``signoff run signoff/ifpass.toml`` in ``.ci/run`` on a fresh
+the third plan, G1 to G5 from the review of the fourth landing and H1 from hot runs at 1.98 V. Rows S1 to E5 quote ``signoff run signoff/ifpass.toml`` in ``.ci/run`` on a fresh
 clone of commit 62ac46b, except where a row names another run.
 
 .. list-table::
@@ -403,3 +403,8 @@ clone of commit 62ac46b, except where a row names another run.
        (doc/notes/filter-excess-phase.md, attempt 5).
      - function, missed: +10.68 dB at ff_hot; in signoff/pending as out of reach after three
        recorded attempts. Open.
+   * - H1
+     - Gain after trim +1.53 dB at ss_hot_1v98, 85 C.
+     - minor
+     - R_z as an lvt triode and a p+ diffusion, which rise with temperature like the lag.
+     - gain at -20, 27 and 85 C, seven corners: +0.48 dB worst (da45837). Closed.

@@ -35,9 +35,11 @@ xc2 y ybot vss trim0 trim1 trim2 trim3 trim4 trim5 ifp_capbank
 * R_z is a triode nfet_01v8_lvt in series with a p+ diffusion resistor, from the bank's return to vss.
 * The OTAs' lag at 20 MHz grows by about 40 % from -20 to 85 C, and after trim the lead is
 * atan(R_z/R_E), so R_z must rise with temperature that much faster than R_E. The lvt triode on vbn
-* rises 43 % and the diffusion 14 %, where a regular triode rises 29 % and R_E's poly 3 %. The
+* rises 43 % and the diffusion 14 %, where a regular triode rises 29 % and R_E 2.5 %. The
 * diffusion also follows R_E over the resistor corners, a little more than R_E itself, which makes
-* up for the triode that does not. About 111 Ohm at tt, 46 Ohm of it the triode.
+* up for the triode that does not. About 111 Ohm at tt, 46 Ohm of it the triode. The gain after
+* trim then lies within -1.84 and +0.48 dB over the seven locked corners at -20, 27 and 85 C, where
+* the regular triode with res_high_po reached +1.53 dB at 85 C and 1.98 V.
 xrz zmid vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=154 l=0.5 nf=14 ad=44.7 as=44.7 pd=168 ps=168
 * Its n-well is tied to vss, the DC level of both its ends, so that no junction leaks into R_z.
 xrzd ybot zmid vss sky130_fd_pr__res_generic_pd w=6.4 l=2.1
