@@ -8,7 +8,8 @@ namespace eval section {
 
 # ---- sizes from the schematic ---------------------------------------------------------------------
 
-proc section::device {file name} {
+# The words of an instance's line in the schematic
+proc section::instance {file name} {
     variable root
     set fh [open [file join $root ip $file]]
     set text [read $fh]
@@ -16,32 +17,27 @@ proc section::device {file name} {
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
         if {[string equal -nocase [lindex $words 0] $name]} {
-            set sizes {}
-            foreach word $words {
-                if {[regexp {^(\w+)=([-+0-9.eE]+)$} $word -> key value]} {
-                    dict set sizes [string tolower $key] $value
-                }
-            }
-            return $sizes
+            return $words
         }
     }
     error "no $name in ip/$file"
 }
 
-# The kit device that an instance of the schematic names
-proc section::model {file name} {
-    variable root
-    set fh [open [file join $root ip $file]]
-    set text [read $fh]
-    close $fh
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string equal -nocase [lindex $words 0] $name]} {
-            set found [lsearch -inline -glob $words sky130_fd_pr__*]
-            if {$found ne ""} { return $found }
+proc section::device {file name} {
+    set sizes {}
+    foreach word [instance $file $name] {
+        if {[regexp {^(\w+)=([-+0-9.eE]+)$} $word -> key value]} {
+            dict set sizes [string tolower $key] $value
         }
     }
-    error "no kit device for $name in ip/$file"
+    return $sizes
+}
+
+# The kit device that an instance of the schematic names
+proc section::model {file name} {
+    set found [lsearch -inline -glob [instance $file $name] sky130_fd_pr__*]
+    if {$found eq ""} { error "no kit device for $name in ip/$file" }
+    return $found
 }
 
 proc section::iota1 {n} {
