@@ -25,7 +25,7 @@ The OTAs lag 4 to 6 deg at 20 MHz, which would lift a section's gain by about 1.
 | vout | 0.9 V DC | rated into 1 pF and 20 kOhm to 0.9 V |
 | vref | 0.9 V, no DC current | |
 | iref | 10 uA into the pin | |
-| trim0 (LSB) to trim5 | 0 or vdd, static | nominal code 26 |
+| trim0 (LSB) to trim5 | 0 or vdd, static | the trim code, 0 to 63, nominal 26. Hold code 26 until the trimmed code is loaded. |
 
 ## Results
 
@@ -39,7 +39,7 @@ The section (two OTAs, R1, R_z and both banks) is drawn in Magic and every row o
 | trim code | 4 to 59 | 27 | 7 (ss_cold, ss_hot) to 57 (ss_hot_lowrc) | trim |
 | f0 drift after trim, -20 C and 85 C | within 5 % | +1.85 %, -2.47 % | -3.14 % (ss_cold, ss_hot) | trim |
 | -3 dB bandwidth after trim, at -20, 27 and 85 C | 2 to 4 MHz | 3.06, 2.92, 2.70 MHz | 2.68 MHz (ff_hot, 85 C), 2.61 MHz (mismatch) | trim |
-| gain at f0 after trim, at -20, 27 and 85 C | -4 to +1 dB | -1.21, -0.76, +0.27 dB | -1.84 dB (ss_hot_lowrc, 85 C) to +0.48 dB (ss_hot_1v98, 85 C), +0.76 dB (mismatch, 85 C) | trim |
+| gain at f0 after trim, small-signal, at -20, 27 and 85 C | -4 to +1 dB | -1.21, -0.76, +0.27 dB | -1.84 dB (ss_hot_lowrc, 85 C) to +0.48 dB (ss_hot_1v98, 85 C), +0.76 dB (mismatch, 85 C) | trim |
 | THD, 100 mVpp at f0 | at most -40 dBc | -51.5 dBc | -45.7 dBc (ff_hot) | thd |
 | input-referred noise, 1 to 40 MHz | at most 250 uV | 226.2 uV, 94.2 uV of it flicker | | noise |
 | power | at most 9 mW | 8.08 mW | | tran |

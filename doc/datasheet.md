@@ -30,7 +30,7 @@ The OTAs lag 4 to 6 degrees at 20 MHz, which would raise each section's gain by 
 | vout | output | 0.9 V DC | rated into 1 pF and 20 kΩ to 0.9 V |
 | vref | input | 0.9 V, no DC current | the signal ground, filtered on the macro into one vcm per section |
 | iref | input | 10 µA into the pin | every bias current is mirrored from it |
-| trim0 (LSB) to trim5 | input | 0 or vdd, static | the trim code, 0 to 63, nominal 26 |
+| trim0 (LSB) to trim5 | input | 0 or vdd, static | the trim code, 0 to 63, nominal 26. Hold code 26 until the trimmed code is loaded. |
 
 ## Operating conditions
 
@@ -38,7 +38,7 @@ The OTAs lag 4 to 6 degrees at 20 MHz, which would raise each section's gain by 
 |---|---|
 | supply | 1.62 to 1.98 V |
 | temperature | -20 to 85 C |
-| trim | once, at 27 C, codes 4 to 59 |
+| trim | once, at 27 C. The code that it returns lies in 4 to 59. |
 | source resistance at vin | 290 Ω (as rated) |
 | load at vout | 1 pF and 20 kΩ to 0.9 V |
 | reference current | 10 µA |
@@ -53,7 +53,7 @@ Every figure below comes from one run, `signoff run signoff/ifpass.toml` in the 
 | trim code | 4 to 59 | 27 | 7 (ss_cold, ss_hot) to 57 (ss_hot_lowrc) | | extracted |
 | f0 drift after trim, at -20 C and 85 C | within ±5 % | +1.85 %, -2.47 % | -3.14 % (ss_cold, ss_hot), +2.16 % (ff_hot) | | extracted |
 | -3 dB bandwidth after trim, at -20, 27 and 85 C | 2.0 to 4.0 MHz | 3.06, 2.92, 2.70 MHz | 2.68 MHz (ff_hot, 85 C), 3.12 MHz (ff_hot, -20 C) | 2.61 to 3.16 MHz | extracted |
-| gain at f0 after trim, at -20, 27 and 85 C | -4 to +1 dB | -1.21, -0.76, +0.27 dB | -1.84 dB (ss_hot_lowrc, 85 C), +0.48 dB (ss_hot_1v98, 85 C) | -1.50 to +0.76 dB | extracted |
+| gain at f0 after trim, small-signal, at -20, 27 and 85 C | -4 to +1 dB | -1.21, -0.76, +0.27 dB | -1.84 dB (ss_hot_lowrc, 85 C), +0.48 dB (ss_hot_1v98, 85 C) | -1.50 to +0.76 dB | extracted |
 | THD, 100 mVpp at f0 | at most -40 dBc | -51.5 dBc | -45.7 dBc (ff_hot) | -50.1 dBc | extracted |
 | input-referred noise, 1 to 40 MHz | at most 250 µV rms | 226.2 µV, 94.2 µV of it flicker | | | extracted |
 | power, with iref | at most 9 mW | 8.08 mW | | | extracted |
@@ -236,6 +236,7 @@ The section (two OTAs, R1, R_z and both banks) is drawn in Magic from the kit's 
 - A part trimmed at 1.8 V reads -1.21 % at 1.62 V at tt and -1.47 % at the slow corners, because the supply alone moves f0 by -0.84 to -0.91 % (doc/notes/f0-supply.md).
 - The flicker part of the noise is 94.2 µV at tt, and the OTA's HD2 at 50 mV peak is -48.5 dBc at ff_hot and ss_hot_lowrc, against design targets of 80 µV and -50 dBc.
 - The stretch row for THD at 200 mVpp is missed, at -35.7 dBc at ff_hot against -46 dBc.
+- Away from its trimmed code the filter can oscillate. At ff with low R and C it oscillates at code 0, and at codes 4 and 8 at 85 C and 1.98 V, which is why the pins hold code 26 until the trimmed code is loaded.
 - The buffers and the bias block are simulated from their schematics; only the section is drawn.
 - The model's distortion terms are fitted at one code per corner and carry no sign; its THD at 200 mVpp is up to 3.0 dB optimistic.
 
